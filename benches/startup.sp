@@ -1,0 +1,32 @@
+agrafe-pump start-up from enable
+.include ../cells/agrafe_pump.spice
+.include ../cells/pump_core.spice
+
+* SUPPLY AND INPUTS
+* EN stays low through the operating point, so the output starts from its disabled DC level.
+Vvdd vdd 0 {vdd}
+Vclk clk_source 0 PULSE(0 {vdd} 5n 1n 1n 49n 100n)
+Rclk clk_source clk 50
+Ven en_source 0 PWL(0 0 1u 0 1.001u {vdd})
+Ren en_source en 50
+Vref vref_source 0 1.2
+Rref vref_source vref 10k
+
+* MACRO
+Xdut vdd 0 clk en vref vout ready agrafe_pump
+
+* LOAD
+Cload vout 0 40p
+Iload vout 0 {iload}
+Cready ready 0 5f
+
+.tran 5n 18u
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let clkp = v(xdut.clkp)
+wrdata startup.dat clk clkp en ready vout
+.endc
+.end

@@ -1,0 +1,69 @@
+// Pulse-skip control of the charge pump, with its enable synchroniser and READY flag.
+module pulse_skip (
+    input  logic CLK,
+    input  logic EN,     // asynchronous, low resets every flop and latch
+    input  logic BELOW,  // comparator decision, high to pump
+    output logic CLKC,
+    output logic CLKP,
+    output logic READY
+);
+
+  logic enable_meta;
+  logic enable_sync;
+  logic comparator_gate;
+  logic fresh;
+  logic pump_gate;
+  logic passed;
+
+  // ENABLE SYNCHRONISER
+  // Both flops take the falling edge, so the comparator gate opens at once and the first
+  // evaluation, on the falling edge of CLKC, comes one whole cycle after enable_sync rises.
+  always_ff @(negedge CLK or negedge EN)
+    if (!EN) begin
+      enable_meta <= 1'b0;
+      enable_sync <= 1'b0;
+    end else begin
+      enable_meta <= 1'b1;
+      enable_sync <= enable_meta;
+    end
+
+  // COMPARATOR CLOCK GATE
+  always_latch
+    if (!EN)
+      comparator_gate <= 1'b0;
+    else if (!CLK)
+      comparator_gate <= enable_sync;
+
+  assign CLKC = CLK & comparator_gate;
+
+  // FRESH DECISION
+  // The SR latch in the comparator keeps its decision through a disable, so the pump gate
+  // stays shut until a CLKC falling edge has passed since the synchroniser released.
+  always_ff @(negedge CLK or negedge EN)
+    if (!EN)
+      fresh <= 1'b0;
+    else if (comparator_gate)
+      fresh <= 1'b1;
+
+  // PUMP CLOCK GATE
+  always_latch
+    if (!EN)
+      pump_gate <= 1'b0;
+    else if (!CLK)
+      pump_gate <= BELOW & fresh;
+
+  assign CLKP = CLK & pump_gate;
+
+  // READY
+  always_ff @(posedge CLK or negedge EN)
+    if (!EN) begin
+      passed <= 1'b0;
+      READY  <= 1'b0;
+    end else begin
+      if (pump_gate)
+        passed <= 1'b1;
+      if (fresh && passed && !pump_gate)
+        READY <= 1'b1;
+    end
+
+endmodule

@@ -1,0 +1,382 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import sys
+
+
+class MeasureError(Exception):
+    pass
+
+
+# TABLES
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two rows of data")
+    names = lines[0]
+    if names[0] != "time":
+        raise MeasureError(f"{path}: the first column is not time")
+    columns = {name: [] for name in names}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}: line {number} has {len(fields)} fields, not {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}: line {number} is not numeric")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    time = columns["time"]
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time runs backwards")
+    return columns
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"the table has no column {name}")
+    return table[name]
+
+
+# WAVEFORM PRIMITIVES
+
+def crossings(time, signal, level, rising=True):
+    """Times at which signal crosses level, linearly interpolated."""
+    found = []
+    for index in range(1, len(time)):
+        before, after = signal[index - 1], signal[index]
+        if rising and before < level <= after or not rising and before > level >= after:
+            share = (level - before) / (after - before)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def value_at(time, signal, moment):
+    if not time[0] <= moment <= time[-1]:
+        raise MeasureError(f"{moment:.4g} s lies outside the record")
+    for index in range(1, len(time)):
+        if time[index] >= moment:
+            span = time[index] - time[index - 1]
+            share = 0.0 if span == 0 else (moment - time[index - 1]) / span
+            return signal[index - 1] + share * (signal[index] - signal[index - 1])
+    return signal[-1]
+
+
+def mean_between(time, signal, start, stop):
+    """Time-weighted mean of a piecewise-linear signal over [start, stop]."""
+    if not stop > start:
+        raise MeasureError("an averaging window must have a positive length")
+    points = [(start, value_at(time, signal, start))]
+    points += [(t, v) for t, v in zip(time, signal) if start < t < stop]
+    points.append((stop, value_at(time, signal, stop)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def extremes_between(time, signal, start, stop):
+    inside = [value_at(time, signal, start), value_at(time, signal, stop)]
+    inside += [v for t, v in zip(time, signal) if start < t < stop]
+    return min(inside), max(inside)
+
+
+def clock_period(time, clock, level):
+    edges = crossings(time, clock, level)
+    if len(edges) < 3:
+        raise MeasureError("fewer than three clock edges in the record")
+    gaps = sorted(b - a for a, b in zip(edges, edges[1:]))
+    return gaps[len(gaps) // 2]
+
+
+def burst_starts(edges, period):
+    """The pump edges that follow at least one skipped clock cycle (the first edge starts a burst)."""
+    return [edge for index, edge in enumerate(edges)
+            if index == 0 or edge - edges[index - 1] > 1.5 * period]
+
+
+def ripple_window(time, clock, pump_clock, level, after, stop=None, skip=0):
+    """Whole ripple periods between the first and the last burst start in [after, stop].
+
+    The first skip burst starts in that span are left out.
+    When the pump never skips in that span, the window is whole clock periods instead,
+    and regulating is False.
+    """
+    stop = time[-1] if stop is None else stop
+    period = clock_period(time, clock, level)
+    edges = crossings(time, pump_clock, level)
+    starts = [edge for edge in burst_starts(edges, period) if after <= edge <= stop][skip:]
+    if len(starts) >= 2:
+        return starts[0], starts[-1], len(starts) - 1, True
+    inside = [edge for edge in edges if after <= edge <= stop]
+    gaps = [b - a for a, b in zip(inside, inside[1:])]
+    if len(inside) >= 3 and all(gap < 1.5 * period for gap in gaps) and stop - inside[-1] < 1.5 * period:
+        return inside[0], inside[-1], 0, False
+    raise MeasureError(f"fewer than two pump bursts start between {after * 1e6:.3g} and "
+                       f"{stop * 1e6:.3g} us, so no whole ripple period can be taken")
+
+
+# PUMP DEVICES
+
+def stage_nodes(stage):
+    """Node columns of one pump stage; stage 2 takes the phases exchanged."""
+    vin, vout = ("vdd", "v1") if stage == 1 else ("v1", "vout")
+    pa, pb, qa, qb = ("pa", "pb", "qa", "qb") if stage == 1 else ("pb", "pa", "qb", "qa")
+    prefix = f"s{stage}_"
+    return {"vin": vin, "vout": vout, "pa": pa, "pb": pb, "qa": qa, "qb": qb,
+            "a": prefix + "a", "b": prefix + "b", "ga": prefix + "ga", "gb": prefix + "gb"}
+
+
+def pump_devices(stage):
+    """(name, gate, channel ends) of every g5v0d10v5 device, and (name, top, bottom) of every MIM."""
+    n = stage_nodes(stage)
+    mos = [
+        (f"s{stage}.mna", n["ga"], (n["a"], n["vin"])),
+        (f"s{stage}.mnb", n["gb"], (n["b"], n["vin"])),
+        (f"s{stage}.mpa", n["b"], (n["a"], n["vout"])),
+        (f"s{stage}.mpb", n["a"], (n["b"], n["vout"])),
+        (f"s{stage}.mxa", n["gb"], (n["ga"], n["vin"])),
+        (f"s{stage}.mxb", n["ga"], (n["gb"], n["vin"])),
+    ]
+    mim = [
+        (f"s{stage}.ca", n["a"], n["pa"]),
+        (f"s{stage}.cb", n["b"], n["pb"]),
+        (f"s{stage}.cxa", n["ga"], n["qa"]),
+        (f"s{stage}.cxb", n["gb"], n["qb"]),
+    ]
+    return mos, mim
+
+
+GROUND = "0"
+
+
+def worst_difference(table, pairs, start, stop):
+    """Largest v(first) - v(second) over [start, stop] and the pair that gives it."""
+    time = column(table, "time")
+    zero = [0.0] * len(time)
+    best = (-math.inf, None)
+    for first, second in pairs:
+        a = zero if first == GROUND else column(table, first)
+        b = zero if second == GROUND else column(table, second)
+        for t, x, y in zip(time, a, b):
+            if start <= t <= stop and x - y > best[0]:
+                best = (x - y, (first, second))
+    return best
+
+
+def stress(table, start, stop):
+    """Largest gate and channel voltage of the pump devices and largest MIM voltage."""
+    gate_pairs, channel_pairs, mim_pairs = [], [], []
+    for stage in (1, 2):
+        mos, mim = pump_devices(stage)
+        for _, gate, (one, other) in mos:
+            gate_pairs += [(gate, one), (one, gate), (gate, other), (other, gate)]
+            channel_pairs += [(one, other), (other, one)]
+        for _, top, bottom in mim:
+            mim_pairs += [(top, bottom), (bottom, top)]
+    # The divider and the VREF decoupling hold the other MIM capacitors of the macro.
+    mim_pairs += [("vout", "fb"), ("fb", GROUND), ("vref", GROUND)]
+    return {
+        "max_vgs_hv": worst_difference(table, gate_pairs, start, stop)[0],
+        "max_vds_hv": worst_difference(table, channel_pairs, start, stop)[0],
+        "max_vmim": worst_difference(table, mim_pairs, start, stop)[0],
+    }
+
+
+def junction_bias(table, start, stop):
+    """Worst forward bias of a PMOS drain over its n-well and of a p-well over its flying nodes."""
+    drain, pwell = [], []
+    for stage in (1, 2):
+        n = stage_nodes(stage)
+        drain += [(n["a"], n["vout"]), (n["b"], n["vout"])]
+        pwell += [(n["vin"], n["a"]), (n["vin"], n["b"])]
+    figures = {
+        "fwd_pdrain_nwell": worst_difference(table, drain, start, stop)[0],
+        "fwd_pwell_flying": worst_difference(table, pwell, start, stop)[0],
+    }
+    figures["fwd_pwell_dnw"] = worst_difference(
+        table, [("s1_pw", "s1_dnw"), ("s2_pw", "s2_dnw")], start, stop)[0]
+    return figures
+
+
+# BENCHES
+
+CLOCK_LEVEL_SHARE = 0.5
+
+
+def steady(table, vdd, iload, settle):
+    """Figures over whole ripple periods from the second burst after settle.
+
+    The first burst is left out because it starts from the preset levels, not from the
+    previous burst.
+    """
+    time = column(table, "time")
+    level = CLOCK_LEVEL_SHARE * vdd
+    start, stop, periods, regulating = ripple_window(
+        time, column(table, "clk"), column(table, "clkp"), level, settle, skip=1)
+    vout = column(table, "vout")
+    supply = [-current for current in column(table, "ivdd")]
+    vout_mean = mean_between(time, vout, start, stop)
+    low, high = extremes_between(time, vout, start, stop)
+    supply_mean = mean_between(time, supply, start, stop)
+    figures = {
+        "vout_mean": vout_mean,
+        "ripple_pp": (high - low) * 1e3,
+        "supply_current": supply_mean * 1e6,
+        "ripple_periods": periods,
+        "regulating": int(regulating),
+        "window_us": (stop - start) * 1e6,
+    }
+    if iload > 0:
+        figures["efficiency_pct"] = 100 * vout_mean * iload / (vdd * supply_mean)
+    figures.update(junction_bias(table, start, stop))
+    figures.update(stress(table, time[0], time[-1]))
+    return figures
+
+
+def enable_and_ready(table, vdd):
+    time = column(table, "time")
+    enables = crossings(time, column(table, "en"), 0.5 * vdd)
+    readies = crossings(time, column(table, "ready"), 0.5 * vdd)
+    return enables, readies
+
+
+def startup(table, vdd, settle):
+    time = column(table, "time")
+    enables, readies = enable_and_ready(table, vdd)
+    if not enables:
+        raise MeasureError("EN never rises")
+    after = [ready for ready in readies if ready > enables[0]]
+    if not after:
+        raise MeasureError(f"READY never rises in the {time[-1] * 1e6:.3g} us run")
+    start, stop, periods, _ = ripple_window(
+        time, column(table, "clk"), column(table, "clkp"), CLOCK_LEVEL_SHARE * vdd, after[0] + settle)
+    return {
+        "t_start": (after[0] - enables[0]) * 1e6,
+        "vout_settled": mean_between(time, column(table, "vout"), start, stop),
+        "vout_at_ready": value_at(time, column(table, "vout"), after[0]),
+        "ripple_periods": periods,
+    }
+
+
+def segments(time, enable, load, vdd, shortest=0.2e-6):
+    """Spans of constant EN and load, as (start, stop, enabled, load).
+
+    A span shorter than shortest is a load ramp and joins the span after it.
+    """
+    bounds = [time[0], time[-1]]
+    bounds += crossings(time, enable, 0.5 * vdd) + crossings(time, enable, 0.5 * vdd, rising=False)
+    for index in range(1, len(time)):
+        if abs(load[index] - load[index - 1]) > 0.05e-6:
+            bounds.append(time[index])
+    bounds = sorted(set(bounds))
+    spans = []
+    for start, stop in zip(bounds, bounds[1:]):
+        middle = (start + stop) / 2
+        spans.append([start, stop, value_at(time, enable, middle) > 0.5 * vdd,
+                      value_at(time, load, middle)])
+    joined = []
+    for span in spans:
+        if joined and joined[-1][1] - joined[-1][0] < shortest:
+            span[0] = joined.pop()[0]
+        if joined and joined[-1][2] == span[2] and abs(joined[-1][3] - span[3]) < 0.05e-6:
+            joined[-1][1] = span[1]
+        else:
+            joined.append(span)
+    return [tuple(span) for span in joined]
+
+
+def disables_on_skip(table, vdd):
+    """For each fall of EN, 1 when the last rising edge of CLK before it passed no pump edge."""
+    time = column(table, "time")
+    level = 0.5 * vdd
+    clock_edges = crossings(time, column(table, "clk"), level)
+    pump_edges = crossings(time, column(table, "clkp"), level)
+    flags = []
+    for moment in crossings(time, column(table, "en"), level, rising=False):
+        earlier = [edge for edge in clock_edges if edge < moment]
+        if not earlier:
+            raise MeasureError("EN falls before the first clock edge")
+        flags.append(int(not any(abs(edge - earlier[-1]) < 10e-9 for edge in pump_edges)))
+    return flags
+
+
+def sequence(table, vdd, settle):
+    time = column(table, "time")
+    _, readies = enable_and_ready(table, vdd)
+    windows, at_ready = [], []
+    for start, stop, enabled, load in segments(time, column(table, "en"), column(table, "iload"), vdd):
+        if not enabled:
+            continue
+        ready = [moment for moment in readies if start <= moment < stop]
+        if ready:
+            at_ready.append(value_at(time, column(table, "vout"), ready[0]))
+        begin = max([start] + ready[:1]) + settle
+        first, last, _, _ = ripple_window(
+            time, column(table, "clk"), column(table, "clkp"), CLOCK_LEVEL_SHARE * vdd, begin, stop)
+        windows.append((load, mean_between(time, column(table, "vout"), first, last)))
+    if not windows:
+        raise MeasureError("no enabled span in the record")
+    return windows, at_ready, disables_on_skip(table, vdd)
+
+
+# COMMAND LINE
+
+def environment_number(name):
+    text = os.environ.get(name)
+    if text is None:
+        raise MeasureError(f"{name} is not set")
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"{name} is not a number: {text!r}")
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="figures of the whole-macro benches")
+    parser.add_argument("bench", choices=["steady", "startup", "sequence"])
+    parser.add_argument("--table", help="wrdata file (default: BENCH.dat in $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, help="supply (default: $SIGNOFF_VDD)")
+    parser.add_argument("--iload", type=float, help="load in A (default: $SIGNOFF_ILOAD)")
+    parser.add_argument("--settle", type=float, help="time left out before the window, s")
+    options = parser.parse_args(argv)
+    try:
+        folder = os.environ.get("SIGNOFF_DIR", ".")
+        table = read_table(options.table or os.path.join(folder, f"{options.bench}.dat"))
+        vdd = options.vdd if options.vdd is not None else environment_number("SIGNOFF_VDD")
+        if options.bench == "steady":
+            iload = options.iload if options.iload is not None else environment_number("SIGNOFF_ILOAD")
+            # With no load the ripple period is 5 to 15 us, so no time is left out before the
+            # first burst.
+            settle = options.settle if options.settle is not None else (2e-6 if iload > 0 else 0.0)
+            print_figures(steady(table, vdd, iload, settle))
+        elif options.bench == "startup":
+            print_figures(startup(table, vdd, 2e-6 if options.settle is None else options.settle))
+        else:
+            windows, at_ready, on_skip = sequence(
+                table, vdd, 2e-6 if options.settle is None else options.settle)
+            for load, value in windows:
+                print(f"window at {load * 1e6:.3g} uA")
+                print(f"vout_window = {value:.6g}")
+            for value in at_ready:
+                print(f"vout_at_ready = {value:.6g}")
+            for flag in on_skip:
+                print(f"disable_on_skip = {flag}")
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

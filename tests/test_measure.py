@@ -1,0 +1,250 @@
+import math
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+
+import measure  # noqa: E402
+
+PERIOD = 100e-9
+VDD = 1.8
+BURST = 5  # one pump cycle in five
+
+
+def square(t, high_from, high_to):
+    """A 0 to VDD pulse with 1 ns edges, high between high_from and high_to within one period."""
+    phase = t % PERIOD
+    if phase < high_from or phase > high_to + 1e-9:
+        return 0.0
+    if phase < high_from + 1e-9:
+        return VDD * (phase - high_from) / 1e-9
+    if phase > high_to:
+        return VDD * (1 - (phase - high_to) / 1e-9)
+    return VDD
+
+
+def steady_table(stop=6e-6, step=1e-9, extra=None):
+    count = int(round(stop / step)) + 1
+    table = {name: [] for name in ("time", "clk", "clkp", "vout", "ivdd", "vdd", "v1",
+                                   "pa", "pb", "qa", "qb", "fb", "vref",
+                                   "s1_pw", "s1_dnw", "s2_pw", "s2_dnw")}
+    for stage in (1, 2):
+        for node in ("a", "b", "ga", "gb"):
+            table[f"s{stage}_{node}"] = []
+    for index in range(count):
+        t = index * step
+        cycle = int(t // PERIOD)
+        pumping = cycle % BURST == 0
+        ripple = 2 * math.pi * t / (BURST * PERIOD)
+        table["time"].append(t)
+        table["clk"].append(square(t, 0.0, 50e-9))
+        table["clkp"].append(square(t, 2e-9, 50e-9) if pumping else 0.0)
+        table["vout"].append(4.0 + 0.03 * math.sin(ripple))
+        table["ivdd"].append(-(10e-6 + 5e-6 * math.cos(ripple)))
+        table["vdd"].append(VDD)
+        table["v1"].append(3.5)
+        table["pa"].append(VDD)
+        table["pb"].append(0.0)
+        table["qa"].append(0.0)
+        table["qb"].append(VDD)
+        table["s1_a"].append(3.5)
+        table["s1_b"].append(VDD)
+        table["s1_ga"].append(VDD)
+        table["s1_gb"].append(3.6)
+        table["s2_a"].append(3.5)
+        table["s2_b"].append(4.0)
+        table["s2_ga"].append(3.5)
+        table["s2_gb"].append(5.3)
+        table["fb"].append(1.2)
+        table["vref"].append(1.2)
+        table["s1_pw"].append(VDD)
+        table["s1_dnw"].append(VDD)
+        table["s2_pw"].append(3.5)
+        table["s2_dnw"].append(3.5)
+    for name, values in (extra or {}).items():
+        table[name] = values(table)
+    return table
+
+
+def write_table(path, table):
+    names = list(table)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*(table[name] for name in names)):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+# KNOWN ANSWERS
+
+def test_steady_known_signal():
+    figures = measure.steady(steady_table(), VDD, 2e-6, settle=1e-6)
+    assert figures["vout_mean"] == pytest.approx(4.0, abs=2e-4)
+    assert figures["ripple_pp"] == pytest.approx(60.0, abs=0.5)
+    assert figures["supply_current"] == pytest.approx(10.0, abs=0.05)
+    assert figures["efficiency_pct"] == pytest.approx(100 * 4.0 * 2e-6 / (VDD * 10e-6), rel=2e-3)
+    assert figures["regulating"] == 1
+    assert figures["ripple_periods"] >= 8
+
+
+def test_window_is_whole_ripple_periods():
+    table = steady_table()
+    start, stop, periods, _ = measure.ripple_window(
+        table["time"], table["clk"], table["clkp"], 0.9, 1.05e-6)
+    assert start == pytest.approx(1.5e-6 + 2.5e-9, abs=1e-10)
+    assert (stop - start) == pytest.approx(periods * BURST * PERIOD, abs=1e-10)
+
+
+def test_burst_starts_skip_edges_inside_a_burst():
+    edges = [0.0, 1e-7, 2e-7, 6e-7, 7e-7, 1.5e-6]
+    assert measure.burst_starts(edges, 1e-7) == [0.0, 6e-7, 1.5e-6]
+
+
+def test_no_skipping_falls_back_to_clock_periods():
+    table = steady_table(stop=2e-6)
+    table["clkp"] = [value for value in table["clk"]]
+    start, stop, periods, regulating = measure.ripple_window(
+        table["time"], table["clk"], table["clkp"], 0.9, 0.5e-6)
+    assert not regulating and periods == 0
+    assert (stop - start) == pytest.approx(round((stop - start) / PERIOD) * PERIOD, abs=1e-10)
+
+
+def test_supply_sign_is_checked_through_efficiency():
+    table = steady_table()
+    table["ivdd"] = [-value for value in table["ivdd"]]
+    figures = measure.steady(table, VDD, 2e-6, settle=1e-6)
+    assert figures["supply_current"] < 0 and figures["efficiency_pct"] < 0
+
+
+def test_startup_known_times():
+    count = 12001
+    time = [index * 1e-9 for index in range(count)]
+    table = steady_table(stop=12e-6)
+    table["en"] = [VDD if t >= 1e-6 else 0.0 for t in time]
+    table["ready"] = [VDD if t >= 5e-6 else 0.0 for t in time]
+    figures = measure.startup(table, VDD, settle=1e-6)
+    assert figures["t_start"] == pytest.approx(4.0, abs=2e-3)
+    assert figures["vout_settled"] == pytest.approx(4.0, abs=2e-4)
+
+
+def test_sequence_windows_follow_enable_and_load():
+    table = steady_table(stop=12e-6)
+    time = table["time"]
+    table["en"] = [0.0 if 5e-6 <= t < 6e-6 else VDD for t in time]
+    table["iload"] = [5e-6 if t >= 8e-6 else 0.0 for t in time]
+    table["ready"] = [VDD if 0.3e-6 <= t < 5e-6 or t >= 6.5e-6 else 0.0 for t in time]
+    windows, at_ready, on_skip = measure.sequence(table, VDD, settle=0.5e-6)
+    assert [round(load * 1e6, 3) for load, _ in windows] == [0.0, 0.0, 5.0]
+    assert all(value == pytest.approx(4.0, abs=2e-3) for _, value in windows)
+    assert len(at_ready) == 2
+    assert on_skip == [1]
+
+
+def test_load_ramp_joins_the_span_after_it():
+    time = [index * 1e-9 for index in range(4001)]
+    enable = [VDD] * len(time)
+    load = [min(max((t - 2e-6) / 10e-9, 0.0), 1.0) * 5e-6 for t in time]
+    spans = measure.segments(time, enable, load, VDD)
+    assert len(spans) == 2
+    assert spans[1][0] == pytest.approx(2e-6, abs=2e-9)
+    assert spans[1][3] == pytest.approx(5e-6)
+
+
+@pytest.mark.parametrize("pumping, expected", [(True, 0), (False, 1)])
+def test_disable_on_a_skipped_cycle(pumping, expected):
+    table = steady_table(stop=1e-6)
+    time = table["time"]
+    table["clkp"] = [square(t, 2e-9, 50e-9) if pumping and 500e-9 <= t < 600e-9 else 0.0 for t in time]
+    table["en"] = [VDD if t < 575e-9 else 0.0 for t in time]
+    assert measure.disables_on_skip(table, VDD) == [expected]
+
+
+# WORST OF SEVERAL
+
+@pytest.mark.parametrize("stage_node, other_node", [("s1_b", "s2_b"), ("s2_b", "s1_b")])
+def test_forward_bias_takes_the_worst_in_either_order(stage_node, other_node):
+    table = steady_table(stop=1e-6)
+    table["vout"] = [4.0] * len(table["time"])
+    table[stage_node] = [3.5 + 0.3 if stage_node == "s1_b" else 4.0 + 0.3] * len(table["time"])
+    table[other_node] = [3.5 + 0.1 if other_node == "s1_b" else 4.0 + 0.1] * len(table["time"])
+    figures = measure.junction_bias(table, 0.0, 1e-6)
+    assert figures["fwd_pdrain_nwell"] == pytest.approx(0.3, abs=1e-9)
+
+
+def test_divider_capacitor_counts_in_the_mim_stress():
+    table = steady_table(stop=1e-6)
+    table["fb"] = [-2.0] * len(table["time"])
+    assert measure.stress(table, 0.0, 1e-6)["max_vmim"] == pytest.approx(4.03 + 2.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("high_stage", [1, 2])
+def test_gate_stress_takes_the_worst_in_either_order(high_stage):
+    table = steady_table(stop=1e-6)
+    low_stage = 3 - high_stage
+    base = {1: VDD, 2: 3.5}
+    table[f"s{high_stage}_ga"] = [base[high_stage] + 4.5] * len(table["time"])
+    table[f"s{low_stage}_ga"] = [base[low_stage] + 2.0] * len(table["time"])
+    figures = measure.stress(table, 0.0, 1e-6)
+    assert figures["max_vgs_hv"] == pytest.approx(4.5, abs=1e-9)
+
+
+# BAD INPUT
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(tmp_path / "absent.dat"))
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "steady.dat"
+    write_table(path, steady_table(stop=0.2e-6))
+    lines = path.read_text().splitlines()
+    lines[10] = lines[10].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(path))
+
+
+def test_short_row_fails(tmp_path):
+    path = tmp_path / "steady.dat"
+    write_table(path, steady_table(stop=0.2e-6))
+    with open(path, "a") as handle:
+        handle.write("1.0 2.0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(str(path))
+
+
+def test_missing_column_fails():
+    table = steady_table(stop=1e-6)
+    del table["clkp"]
+    with pytest.raises(measure.MeasureError):
+        measure.steady(table, VDD, 0.0, settle=0.1e-6)
+
+
+def test_too_short_a_run_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.steady(steady_table(stop=0.6e-6), VDD, 0.0, settle=0.1e-6)
+
+
+def test_command_line_prints_figures_and_fails_on_bad_input(tmp_path):
+    path = tmp_path / "steady.dat"
+    write_table(path, steady_table(stop=3e-6))
+    script = os.path.join(ROOT, "scripts", "measure.py")
+    good = subprocess.run([sys.executable, script, "steady", "--table", str(path), "--vdd", "1.8",
+                           "--iload", "2e-6", "--settle", "0.5e-6"], capture_output=True, text=True)
+    assert good.returncode == 0, good.stderr
+    assert "vout_mean = 4" in good.stdout
+    bad = subprocess.run([sys.executable, script, "steady", "--table", str(tmp_path / "none.dat"),
+                          "--vdd", "1.8", "--iload", "0"], capture_output=True, text=True)
+    assert bad.returncode != 0 and "cannot read" in bad.stderr
+
+
+def test_first_burst_is_left_out_of_the_steady_window():
+    table = steady_table()
+    whole = measure.ripple_window(table["time"], table["clk"], table["clkp"], 0.9, 1.05e-6)
+    later = measure.ripple_window(table["time"], table["clk"], table["clkp"], 0.9, 1.05e-6, skip=1)
+    assert later[0] == pytest.approx(whole[0] + BURST * PERIOD, abs=1e-10)
+    assert later[2] == whole[2] - 1
