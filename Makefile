@@ -1,7 +1,7 @@
 BUILD := build
 KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all test signoff dr3 clean
+.PHONY: all test signoff dr3 reversion-corners clean
 
 all: $(BUILD)/pulse_skip.spice
 
@@ -25,6 +25,10 @@ signoff: all
 # The steady bench with and without the parasitic npn at each flying node, outside CI.
 dr3: all
 	python3 scripts/dr3_npn.py
+
+# The reversion bench at ff_hot and at ff, -40 C, 1.98 V, outside CI.
+reversion-corners: all
+	signoff sim benches/reversion_corners.toml reversion
 
 clean:
 	rm -f $(BUILD)/pulse_skip.*

@@ -16,8 +16,10 @@ Rref vref_source vref 10k
 Xdut vdd 0 clk en vref vout ready agrafe_pump
 
 * LOAD
+* The load draws its full current only above 0.2 V. An ideal sink would pull the disabled
+* output below ground at the operating point, where nothing in the macro clamps it.
 Cload vout 0 40p
-Iload vout 0 {iload}
+Bload vout 0 I={iload * min(1, max(v(vout), 0) / 0.2)}
 Cready ready 0 5f
 
 .tran 5n 18u

@@ -33,9 +33,10 @@ loads. A run named "sign-off" is the `signoff run signoff/agrafe_pump.toml` of C
      - serious
      - clock_gen starts each edge only when finish detectors on the final buffer outputs see
        the previous phase at its rail.
-     - Project rows clock_prev_low and clock_prev_high (clock_gen bench) at every corner in the
-       sign-off run, and the sequence time rows. The reversion bench at ff_hot and at the
-       crossing ff, -40 C, 1.98 V is not run yet and is listed in signoff/pending.
+     - Project rows clock_prev_low, clock_prev_high, clock_sequence_rise and
+       clock_sequence_fall (clock_gen bench) at every corner in the sign-off run. `make
+       reversion-corners` ran the reversion bench once at ff_hot (1.38%) and at ff, -40 C,
+       1.98 V (1.41%), worst switch s1outa or s1outb in both.
    * - DR3
      - A deep n-well tied to the stage output forms an n+ / p-well / deep n-well transistor
        that returns charge from the output, unseen by the MOSFET models.
@@ -45,6 +46,8 @@ loads. A run named "sign-off" is the `signoff run signoff/agrafe_pump.toml` of C
      - The steady bench prints fwd_pdrain_nwell and fwd_pwell_flying at every corner of the
        sign-off run. `make dr3` runs the steady bench at tt and ff_hot, 0 and 5 uA, with and
        without an npn_05v5 at each flying-node diffusion; its results are in the table below.
+       The PMOS drains still rise 0.8 to 1.3 V above their n-well between the lift of a
+       flying node and the turn-on of its output switch, which the plan accepts as short.
    * - DR4
      - A stale comparator decision after a disable lets READY rise before the output is back in
        regulation, or with VREF missing.
@@ -96,3 +99,41 @@ loads. A run named "sign-off" is the `signoff run signoff/agrafe_pump.toml` of C
        kind analog (DRC, LVS, extraction), and their extracted netlists replace the schematics
        in the steady bench for vout_mean, ripple and efficiency at every corner.
      - Listed in signoff/pending until the layout exists.
+
+DR3 parasitic bipolar run
+-------------------------
+
+`make dr3` on 2026-12-23, steady bench, schematic, no mismatch. The npn_05v5 device (1 x 1 um
+emitter) stands for the 3 x 0.6 um drain of each input switch, with its collector on the deep
+n-well and its base on the p-well. The supply current and the output stay within the run-to-run
+spread of the burst pattern, so the parasitic collector current returns no charge from the
+outputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Load
+     - vout_mean (V) plain / with npn
+     - supply_current (uA) plain / with npn
+     - efficiency_pct plain / with npn
+   * - tt
+     - 0 uA
+     - 4.016 / 4.016
+     - 3.00 / 3.01
+     - n/a
+   * - tt
+     - 5 uA
+     - 3.995 / 3.995
+     - 19.77 / 19.51
+     - 56.1 / 56.9
+   * - ff_hot
+     - 0 uA
+     - 4.035 / 4.035
+     - 8.33 / 8.34
+     - n/a
+   * - ff_hot
+     - 5 uA
+     - 4.016 / 4.015
+     - 24.74 / 24.75
+     - 41.0 / 41.0

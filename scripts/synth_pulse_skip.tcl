@@ -14,6 +14,12 @@ yosys dfflibmap -liberty $liberty -dont_use *lpflow*
 yosys abc -liberty $liberty -dont_use *lpflow* -dont_use *probe*
 yosys hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 
+# CLOCK INPUT BUFFER
+# The CLK pin sees a 1 ns edge through the source impedance. Fed to the flops directly, their
+# clock inverters switch at thresholds that mismatch spreads, and the second synchroniser
+# flop lost its data in some samples at ff_hot, so every flop and gate takes a buffered CLK.
+yosys iopadmap -bits -inpad sky130_fd_sc_hd__clkbuf_2 X:A pulse_skip/CLK
+
 # OUTPUT DRIVERS
 yosys iopadmap -bits -outpad sky130_fd_sc_hd__clkbuf_4 A:X pulse_skip/CLKC pulse_skip/CLKP
 yosys iopadmap -bits -outpad sky130_fd_sc_hd__buf_2 A:X pulse_skip/READY

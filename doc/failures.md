@@ -17,3 +17,35 @@ The converter refused the open LO pin of the tie cell. The JSON netlist now carr
 ## Logic test missed a removed fresh-decision flag
 
 The stale-decision case let BELOW return to 0 before the disable, so a design without the fresh-decision flag still passed. The case now holds BELOW high through the disable.
+
+## Comparator decisions wrong by 60 mV in the whole macro
+
+In the first closed-loop runs the comparator said "below" with FB 65 mV above VREF in one run and "above" with FB 37 mV below it in another, so the output regulated anywhere from 3.84 to 4.22 V. The comparator bench, run with a tight tolerance, showed 2 mV of offset. The cause was trapezoidal integration, which rings at the regeneration of the StrongARM latch when the time step is a few nanoseconds. Every simulation now integrates with Gear, and the trip point in the macro came back to within 1 mV of VREF.
+
+## Synchroniser flop lost its data at ff_hot
+
+At ff_hot, in one mismatch sample of ten, the second flop of the enable synchroniser let its master latch fall back at the clock edge, so the pump never started and the output fell to 2.7 V. With a 2 ns maximum step two samples of five failed, and with a 0.5 ns step or reltol=1e-4 the sample passed, so the flop sat on the edge of a race that the time step decided. The flops took the CLK pin directly, with its 1 ns edge through the source impedance, and mismatch spreads the thresholds of their clock inverters. CLK now enters pulse_skip through a clkbuf_2, and all ten samples at ff_hot pass at the 5 ns step. A tighter tolerance was tried first and dropped, because it doubled the run time and made the start-up bench fail to converge at ss_cold.
+
+## Start-up bench stopped at the first pump edge
+
+At ss_cold the start-up run stopped 0.3 us after enable with a time step too small at V1. With EN low the ideal 5 uA sink pulled the output to -1.8 V at the operating point, since no junction of the macro clamps VOUT to the substrate, and the first pump edge then drove the stage nodes far below ground. The start-up bench now draws its full load only above 0.2 V, and the disabled output rests at 0 V with V1 at 0.79 V.
+
+## False supply current from the p-well diode model
+
+The kit's pw2dn diode has a series resistance of 9e-10/area ohm, so rounding put 1.7 to 35 uA of false current on every source that feeds the well. The diode was removed, because the p-well and deep n-well of each stage are tied together. The deep n-well to substrate diode stays.
+
+## Reversion through the first-cut PMOS
+
+With 16 um PMOS switches the stage-1 output switches reversed 2.2% of their forward charge. V1 is a small node, and junction and gate coupling lifted it by about 0.17 V on each rise of a main phase, which then flowed back through the PMOS as it turned on. The PMOS were cut to 3 um and the NMOS to 3 um, which gave 1.07% at tt while the output resistance at ss_cold rose by only 1%.
+
+## Comparator hysteresis and offset
+
+The SR latch sat directly on the StrongARM outputs, and its gates loaded the two sides unequally depending on the stored decision, which gave over 10 mV of hysteresis. Each latch output now drives two equal inverters before the SR latch. With 1 pF on INN the reference took about 11 mV of kickback against about 5 mV on FB, for 5.7 mV of offset. The INN decoupling was raised to 2 pF, which matches the capacitance at FB, and the offset fell to 2 mV.
+
+## Clock driver sequence too slow
+
+With L=4 pull-ups in the finish detectors the four-edge sequence took 13.4 ns at tt on the capacitor stand-in load. L=1 made it fast but cut the margin of the previous-phase level at ff_hot. L=2 with the output NMOS widened from 6 to 8 um gives 6.8 ns at ss_cold with the pump as load.
+
+## Ripple inflated by the first burst
+
+At ff_hot with no load the first burst after the presets lifted the output by 147 mV, because V1 was preset 0.14 V above its regulated level, and the ripple read 154 mV. The steady window now starts at the second burst, and V1 is preset near its regulated level.
