@@ -46,8 +46,9 @@ loads. A run named "sign-off" is the `signoff run signoff/agrafe_pump.toml` of C
      - The steady bench prints fwd_pdrain_nwell and fwd_pwell_flying at every corner of the
        sign-off run. `make dr3` runs the steady bench at tt and ff_hot, 0 and 5 uA, with and
        without an npn_05v5 at each flying-node diffusion; its results are in the table below.
-       The PMOS drains still rise 0.8 to 1.3 V above their n-well between the lift of a
-       flying node and the turn-on of its output switch, which the plan accepts as short.
+       The PMOS drains still rise 0.5 to 1.05 V above their n-well between the lift of a
+       flying node and the turn-on of its output switch (CI run of commit 2a19a69), which
+       the plan accepts as short.
    * - DR4
      - A stale comparator decision after a disable lets READY rise before the output is back in
        regulation, or with VREF missing.
@@ -78,9 +79,11 @@ loads. A run named "sign-off" is the `signoff run signoff/agrafe_pump.toml` of C
    * - DR8
      - The CPU plan undercounted the runs.
      - minor
-     - No-load steady runs preset the stage and flying nodes at their resting levels, so the
-       first burst already starts a ripple period.
-     - CI prints the time of each bench after the sign-off run.
+     - No-load steady runs preset V1 and the output near their regulated levels and run 40 us,
+       which holds two whole ripple periods after the first burst at every corner.
+     - CI prints the time of each bench after the sign-off run. In the CI run of commit
+       2a19a69 the sign-off took 1679 s on 8 cores, of which the 69 steady runs took
+       9247 CPU seconds and the sequence run 528 s.
    * - DR9
      - With EN high while VDD ramps, the flags and READY start in any state.
      - minor

@@ -34,7 +34,23 @@ EN must be held low while VDD ramps and until VREF is valid. The macro has no po
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the CI run of commit 2a19a69 on 2026-12-23 (`signoff run signoff/agrafe_pump.toml`), simulated on the schematic with estimated wire loads, not on an extracted layout. Mean output is the 3-sigma span of 10 mismatch samples; the other figures are nominal.
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Mean VOUT at 0 uA, 3 sigma (V) | 3.8 to 4.2 | 3.949 to 4.073 | 3.927 to 4.056 | 3.968 to 4.085 |
+| Mean VOUT at 5 uA, 3 sigma (V) | 3.8 to 4.2 | 3.921 to 4.052 | 3.909 to 4.036 | 3.945 to 4.067 |
+| Ripple at 0, 2.5 and 5 uA (mV) | at most 150 | 66, 72, 71 | 35, 38, 55 | 112, 99, 93 |
+| Efficiency at 5 uA (%) | at least 35 (50 stretch at tt) | 57.9 | 62.0 | 41.7 |
+| No-load supply current (uA) | at most 6 at tt | 3.29 | | |
+| Start-up, EN to first skipped cycle at 5 uA (us) | at most 12 | 5.11 | 9.31 | 3.21 |
+| VOUT settled after start-up at 5 uA (V) | 3.8 to 4.2 | 4.001 | 3.986 | 4.020 |
+| Reverse charge, worst switch (%) | at most 2 at tt | 1.07 | | |
+| Divider current at 4.2 V (uA) | at most 0.5 | 0.336 | 0.292 | 0.396 |
+| Sequence windows, mean VOUT (V) | 3.8 to 4.2 at tt | 3.998 to 4.019 | | |
+| VOUT when READY rises (V) | at least 3.8 at tt | 4.002 to 4.051 | | |
+
+The model, the logic bench, the flow and the layout are not built yet, so those rows are open in `signoff/pending`. The reversion bench gave 1.38% at ff_hot and 1.41% at ff, -40 C, 1.98 V (`make reversion-corners`, 2026-12-23). In the steady runs of the same CI run the largest gate voltage on a g5v0d10v5 device was 3.10 V, the largest drain-source voltage 2.59 V, and the largest voltage across a MIM capacitor 4.0 V. A PMOS drain rose up to 1.05 V above its n-well for the short time between the lift of a flying node and the turn-on of its output switch.
 
 ## Use
 
