@@ -35,8 +35,8 @@ loads. A run named "sign-off" is the `signoff run signoff/agrafe_pump.toml` of C
        the previous phase at its rail.
      - Project rows clock_prev_low, clock_prev_high, clock_sequence_rise and
        clock_sequence_fall (clock_gen bench) at every corner in the sign-off run. `make
-       reversion-corners` ran the reversion bench once at ff_hot (1.38%) and at ff, -40 C,
-       1.98 V (1.41%), worst switch s1outa or s1outb in both.
+       reversion-corners` on commit 3c93bcf ran the reversion bench once at ff_hot (1.29%,
+       s1outb) and at ff, -40 C, 1.98 V (1.34%, s1outa).
    * - DR3
      - A deep n-well tied to the stage output forms an n+ / p-well / deep n-well transistor
        that returns charge from the output, unseen by the MOSFET models.
@@ -106,11 +106,13 @@ loads. A run named "sign-off" is the `signoff run signoff/agrafe_pump.toml` of C
 DR3 parasitic bipolar run
 -------------------------
 
-`make dr3` on 2026-12-23, steady bench, schematic, no mismatch. The npn_05v5 device (1 x 1 um
+`make dr3` on 2026-12-23, steady bench, schematic, no mismatch. It ran on the work tree of
+commit 29aa863 with reltol=1e-4 added to the simulator options, before CLK was buffered into
+pulse_skip, and has not been run again on the present circuit. The npn_05v5 device (1 x 1 um
 emitter) stands for the 3 x 0.6 um drain of each input switch, with its collector on the deep
-n-well and its base on the p-well. The supply current and the output stay within the run-to-run
-spread of the burst pattern, so the parasitic collector current returns no charge from the
-outputs.
+n-well and its base on the p-well. With the parasitic device the output and the supply current
+move by no more than the spread between runs of a different burst pattern (at most 1.3% of the
+supply current), so no return of charge from the outputs shows at this resolution.
 
 .. list-table::
    :header-rows: 1

@@ -50,7 +50,7 @@ Every figure below comes from the CI run of commit 2a19a69 on 2026-12-23 (`signo
 | Sequence windows, mean VOUT (V) | 3.8 to 4.2 at tt | 3.998 to 4.019 | | |
 | VOUT when READY rises (V) | at least 3.8 at tt | 4.002 to 4.051 | | |
 
-The model, the logic bench, the flow and the layout are not built yet, so those rows are open in `signoff/pending`. The reversion bench gave 1.38% at ff_hot and 1.41% at ff, -40 C, 1.98 V (`make reversion-corners`, 2026-12-23). In the steady runs of the same CI run the largest gate voltage on a g5v0d10v5 device was 3.10 V, the largest drain-source voltage 2.59 V, and the largest voltage across a MIM capacitor 4.0 V. A PMOS drain rose up to 1.05 V above its n-well for the short time between the lift of a flying node and the turn-on of its output switch.
+The model, the logic bench, the flow and the layout are not built yet, so those rows are open in `signoff/pending`. The reversion bench gave 1.29% at ff_hot and 1.34% at ff, -40 C, 1.98 V (`make reversion-corners` on commit 3c93bcf, 2026-12-23). In the steady runs of the same CI run the largest gate voltage on a g5v0d10v5 device was 3.10 V, the largest drain-source voltage 2.59 V, and the largest voltage across a MIM capacitor 4.0 V. A PMOS drain rose up to 1.05 V above its n-well for the short time between the lift of a flying node and the turn-on of its output switch.
 
 ## Use
 
