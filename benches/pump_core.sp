@@ -6,12 +6,14 @@ Pump core open-circuit voltage, output resistance, input charge and lift per cyc
 * The clock driver has its own supply pin so that its share of the input charge can be read.
 * Wire loads on the phases and on V1 are those of the top level.
 .subckt driven_core VDD VDRIVE CLKP VOUT
-Xcore VDD V1 VOUT PA PB QA QB VDD VDD V1 V1 V1 V1 VOUT VOUT pump_core
-Xclock VDRIVE 0 CLKP PA PB QA QB clock_gen
+Xcore VDD V1 VOUT PA PB QA QB RA RB VDD VDD V1 V1 VDD VDD V1 V1 VOUT VOUT V1 V1 pump_core
+Xclock VDRIVE 0 CLKP PA PB QA QB RA RB clock_gen
 Cw_PA PA 0 18f
 Cw_PB PB 0 18f
 Cw_QA QA 0 18f
 Cw_QB QB 0 18f
+Cw_RA RA 0 18f
+Cw_RB RB 0 18f
 Cw_V1 V1 0 12f
 .ends driven_core
 
@@ -44,25 +46,30 @@ Cheld vheld 0 4n
 
 * PRESETS
 * Outputs start near their settled levels, because 40 pF on 50 kOhm settles in 2 us. The
-* flying and gate nodes start in the rest state that CLKP low leaves (PA and QB high).
+* flying and gate nodes start in the rest state that CLKP low leaves (PA and QB high), and the
+* well rails a little under the flying-node peaks.
 .param out0 = {2.985*vdd} out1 = {out0-1u*48k} out5 = {out0-5u*48k} outh = 4.0
 .param mid0 = {(out0+vdd)/2} mid1 = {(out1+vdd)/2} mid5 = {(out5+vdd)/2} midh = {(outh+vdd)/2}
 
 .ic v(vout0)={out0} v(xtiny.v1)={mid0}
-.ic v(xtiny.xcore.xstage1.a)={mid0} v(xtiny.xcore.xstage1.b)={vdd} v(xtiny.xcore.g1a)={vdd} v(xtiny.xcore.g1b)={2*vdd}
-.ic v(xtiny.xcore.xstage2.a)={mid0} v(xtiny.xcore.xstage2.b)={out0} v(xtiny.xcore.g2a)={mid0+vdd} v(xtiny.xcore.g2b)={mid0}
+.ic v(xtiny.xcore.f1a)={mid0} v(xtiny.xcore.f1b)={vdd} v(xtiny.xcore.g1a)={vdd} v(xtiny.xcore.g1b)={2*vdd}
+.ic v(xtiny.xcore.f2a)={mid0} v(xtiny.xcore.f2b)={out0} v(xtiny.xcore.g2a)={mid0+vdd} v(xtiny.xcore.g2b)={mid0}
+.ic v(xtiny.xcore.wr1)={1.9*vdd} v(xtiny.xcore.wr2)={mid0+0.9*vdd}
 
 .ic v(vout1)={out1} v(xlight.v1)={mid1}
-.ic v(xlight.xcore.xstage1.a)={mid1} v(xlight.xcore.xstage1.b)={vdd} v(xlight.xcore.g1a)={vdd} v(xlight.xcore.g1b)={2*vdd}
-.ic v(xlight.xcore.xstage2.a)={mid1} v(xlight.xcore.xstage2.b)={out1} v(xlight.xcore.g2a)={mid1+vdd} v(xlight.xcore.g2b)={mid1}
+.ic v(xlight.xcore.f1a)={mid1} v(xlight.xcore.f1b)={vdd} v(xlight.xcore.g1a)={vdd} v(xlight.xcore.g1b)={2*vdd}
+.ic v(xlight.xcore.f2a)={mid1} v(xlight.xcore.f2b)={out1} v(xlight.xcore.g2a)={mid1+vdd} v(xlight.xcore.g2b)={mid1}
+.ic v(xlight.xcore.wr1)={1.9*vdd} v(xlight.xcore.wr2)={mid1+0.9*vdd}
 
 .ic v(vout5)={out5} v(xfull.v1)={mid5}
-.ic v(xfull.xcore.xstage1.a)={mid5} v(xfull.xcore.xstage1.b)={vdd} v(xfull.xcore.g1a)={vdd} v(xfull.xcore.g1b)={2*vdd}
-.ic v(xfull.xcore.xstage2.a)={mid5} v(xfull.xcore.xstage2.b)={out5} v(xfull.xcore.g2a)={mid5+vdd} v(xfull.xcore.g2b)={mid5}
+.ic v(xfull.xcore.f1a)={mid5} v(xfull.xcore.f1b)={vdd} v(xfull.xcore.g1a)={vdd} v(xfull.xcore.g1b)={2*vdd}
+.ic v(xfull.xcore.f2a)={mid5} v(xfull.xcore.f2b)={out5} v(xfull.xcore.g2a)={mid5+vdd} v(xfull.xcore.g2b)={mid5}
+.ic v(xfull.xcore.wr1)={1.9*vdd} v(xfull.xcore.wr2)={mid5+0.9*vdd}
 
 .ic v(vheld)={outh} v(xheld.v1)={midh}
-.ic v(xheld.xcore.xstage1.a)={midh} v(xheld.xcore.xstage1.b)={vdd} v(xheld.xcore.g1a)={vdd} v(xheld.xcore.g1b)={2*vdd}
-.ic v(xheld.xcore.xstage2.a)={midh} v(xheld.xcore.xstage2.b)={outh} v(xheld.xcore.g2a)={midh+vdd} v(xheld.xcore.g2b)={midh}
+.ic v(xheld.xcore.f1a)={midh} v(xheld.xcore.f1b)={vdd} v(xheld.xcore.g1a)={vdd} v(xheld.xcore.g1b)={2*vdd}
+.ic v(xheld.xcore.f2a)={midh} v(xheld.xcore.f2b)={outh} v(xheld.xcore.g2a)={midh+vdd} v(xheld.xcore.g2b)={midh}
+.ic v(xheld.xcore.wr1)={1.9*vdd} v(xheld.xcore.wr2)={midh+0.9*vdd}
 
 * Gear integration, because trapezoidal ringing on the supply probes flips sign every step.
 .option method=gear

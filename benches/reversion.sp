@@ -6,13 +6,14 @@ Reverse charge through the main switches, pumping every cycle at 5 uA
 Vsupply vdd 0 {vdd}
 Vclock clock 0 PULSE(0 {vdd} 10n 1n 1n 49n 100n)
 Rclock clock clkp 50
-Xclock vdd 0 clkp pa pb qa qb clock_gen
+Xclock vdd 0 clkp pa pb qa qb ra rb clock_gen
 
 * PUMP CORE
-* Wells and gate-boost cells sit on the core's VDD, V1 and VOUT ports, so
-* they fall inside the terminal probes and outside the switch probes. The
-* stage 1 n-well is on V1 and is therefore counted at the stage 2 input.
-Xcore in1 in2 out2 pa pb qa qb s1ina s1inb s1outa s1outb s2ina s2inb s2outa s2outb pump_core
+* Wells, gate boosts, PMOS gate boosts, the V1 reservoir and the parasitic bipolars sit on the
+* core's VDD, V1 and VOUT ports, so they fall inside the terminal probes and outside the switch
+* probes. The well-rail doublers draw from the stage inputs through probes of their own.
+Xcore in1 in2 out2 pa pb qa qb ra rb s1ina s1inb s1outa s1outb s1wina s1winb s2ina s2inb s2outa s2outb s2wina s2winb
++ pump_core
 
 * SWITCH PROBES
 * Each probe reads positive for forward current: from the stage input into
@@ -25,6 +26,10 @@ Vs2ina in2 s2ina 0
 Vs2inb in2 s2inb 0
 Vs2outa s2outa out2 0
 Vs2outb s2outb out2 0
+Vw1a in1 s1wina 0
+Vw1b in1 s1winb 0
+Vw2a in2 s2wina 0
+Vw2b in2 s2winb 0
 
 * TERMINAL PROBES
 Vt1in vdd in1 0
@@ -37,6 +42,8 @@ Cw_PA pa 0 18f
 Cw_PB pb 0 18f
 Cw_QA qa 0 18f
 Cw_QB qb 0 18f
+Cw_RA ra 0 18f
+Cw_RB rb 0 18f
 Cw_V1 v1 0 12f
 Cload vout 0 40p
 Iload vout 0 {iload}
@@ -46,8 +53,9 @@ Iload vout 0 {iload}
 * rest state that CLKP low leaves (PA and QB high).
 .param out5 = {2.985*vdd-iload*48k} mid5 = {(out5+vdd)/2}
 .ic v(vout)={out5} v(v1)={mid5}
-.ic v(xcore.xstage1.a)={mid5} v(xcore.xstage1.b)={vdd} v(xcore.g1a)={vdd} v(xcore.g1b)={2*vdd}
-.ic v(xcore.xstage2.a)={mid5} v(xcore.xstage2.b)={out5} v(xcore.g2a)={mid5+vdd} v(xcore.g2b)={mid5}
+.ic v(xcore.f1a)={mid5} v(xcore.f1b)={vdd} v(xcore.g1a)={vdd} v(xcore.g1b)={2*vdd}
+.ic v(xcore.f2a)={mid5} v(xcore.f2b)={out5} v(xcore.g2a)={mid5+vdd} v(xcore.g2b)={mid5}
+.ic v(xcore.wr1)={1.9*vdd} v(xcore.wr2)={mid5+0.9*vdd}
 
 * Gear integration, because trapezoidal ringing on the 0 V probes flips sign every step and
 * would be counted as reverse charge.
@@ -55,6 +63,7 @@ Iload vout 0 {iload}
 
 .control
 save i(vs1ina) i(vs1inb) i(vs1outa) i(vs1outb) i(vs2ina) i(vs2inb) i(vs2outa) i(vs2outb)
++ i(vw1a) i(vw1b) i(vw2a) i(vw2b)
 + i(vt1in) i(vt1out) i(vt2in) i(vt2out)
 tran 0.1n 5u 0 0.2n
 
@@ -75,6 +84,25 @@ foreach name s1ina s1inb s1outa s1outb s2ina s2inb s2outa s2outb
   end
 end
 
+* WELL-RAIL DOUBLERS
+* Their NMOS pass almost no net charge, only the recharge of their own nodes, so a share of
+* their own forward charge means nothing. Their reverse charge is taken against the forward
+* charge of the main input switch on the same side instead.
+foreach side 1a 1b 2a 2b
+  let current = i(vw$side)
+  let reverse = (abs(current) - current) / 2
+  meas tran qrev_w$side integ reverse from=3u to=5u
+end
+let share_w1a = 100 * qrev_w1a / qfwd_s1ina
+let share_w1b = 100 * qrev_w1b / qfwd_s1inb
+let share_w2a = 100 * qrev_w2a / qfwd_s2ina
+let share_w2b = 100 * qrev_w2b / qfwd_s2inb
+let worst_well = max(max(share_w1a, share_w1b), max(share_w2a, share_w2b))
+echo "share_w1a = $&share_w1a"
+echo "share_w1b = $&share_w1b"
+echo "share_w2a = $&share_w2a"
+echo "share_w2b = $&share_w2b"
+
 let worst_terminal = -1
 foreach name t1in t1out t2in t2out
   let current = i(v$name)
@@ -91,6 +119,7 @@ end
 
 echo "reverse_pct = $&worst"
 echo "reverse_terminal_pct = $&worst_terminal"
+echo "reverse_well_pct = $&worst_well"
 echo "worst switch: $worst_name"
 .endc
 

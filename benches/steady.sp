@@ -21,8 +21,9 @@ Cready ready 0 5f
 
 * NEAR REGULATION
 * The stage and flying nodes start at their resting values, so the first burst is already a
-* regulated one.
+* regulated one. The well rails start a little under the flying-node peaks, where their doublers hold them.
 .ic v(vout)=4.0 v(xdut.v1)={(4.0 + vdd)/2 + 0.05}
+.ic v(xdut.xcore.wr1)={1.9*vdd} v(xdut.xcore.wr2)={(4.0 + vdd)/2 + 0.05 + 0.9*vdd}
 
 .param tstop = {iload < 1e-6 ? 40u : 10u}
 .tran 5n {tstop}
@@ -30,6 +31,26 @@ Cready ready 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
+save vdd clk en vref vout i(vvdd) xdut.clkp xdut.v1 xdut.pa xdut.pb xdut.qa xdut.qb xdut.ra xdut.rb xdut.fb
++ xdut.xcore.f1a xdut.xcore.f1b xdut.xcore.g1a xdut.xcore.g1b xdut.xcore.h1a xdut.xcore.h1b xdut.xcore.wr1
++ xdut.xcore.f2a xdut.xcore.f2b xdut.xcore.g2a xdut.xcore.g2b xdut.xcore.h2a xdut.xcore.h2b xdut.xcore.wr2
++ xdut.xcore.w1a xdut.xcore.w1b xdut.xcore.w2a xdut.xcore.w2b @r.xdut.xdivider.xr1.rend1[i]
++ @q.xdut.xcore.xqp1a1.qsky130_fd_pr__pnp_05v5_w0p68l0p68[ic]
++ @q.xdut.xcore.xqp1a2.qsky130_fd_pr__pnp_05v5_w0p68l0p68[ic]
++ @q.xdut.xcore.xqp1b1.qsky130_fd_pr__pnp_05v5_w0p68l0p68[ic]
++ @q.xdut.xcore.xqp1b2.qsky130_fd_pr__pnp_05v5_w0p68l0p68[ic]
++ @q.xdut.xcore.xqpw1a.qsky130_fd_pr__pnp_05v5_w0p68l0p68[ic]
++ @q.xdut.xcore.xqpw1b.qsky130_fd_pr__pnp_05v5_w0p68l0p68[ic]
++ @q.xdut.xcore.xqph1a.qsky130_fd_pr__pnp_05v5_w0p68l0p68[ic]
++ @q.xdut.xcore.xqph1b.qsky130_fd_pr__pnp_05v5_w0p68l0p68[ic]
++ @q.xdut.xcore.xqp2a1.qsky130_fd_pr__pnp_05v5_w0p68l0p68[ic]
++ @q.xdut.xcore.xqp2a2.qsky130_fd_pr__pnp_05v5_w0p68l0p68[ic]
++ @q.xdut.xcore.xqp2b1.qsky130_fd_pr__pnp_05v5_w0p68l0p68[ic]
++ @q.xdut.xcore.xqp2b2.qsky130_fd_pr__pnp_05v5_w0p68l0p68[ic]
++ @q.xdut.xcore.xqpw2a.qsky130_fd_pr__pnp_05v5_w0p68l0p68[ic]
++ @q.xdut.xcore.xqpw2b.qsky130_fd_pr__pnp_05v5_w0p68l0p68[ic]
++ @q.xdut.xcore.xqph2a.qsky130_fd_pr__pnp_05v5_w0p68l0p68[ic]
++ @q.xdut.xcore.xqph2b.qsky130_fd_pr__pnp_05v5_w0p68l0p68[ic]
 run
 let ivdd = i(vvdd)
 let clkp = v(xdut.clkp)
@@ -38,15 +59,50 @@ let pa = v(xdut.pa)
 let pb = v(xdut.pb)
 let qa = v(xdut.qa)
 let qb = v(xdut.qb)
-let s1_a = v(xdut.xcore.xstage1.a)
-let s1_b = v(xdut.xcore.xstage1.b)
+let ra = v(xdut.ra)
+let rb = v(xdut.rb)
+let s1_a = v(xdut.xcore.f1a)
+let s1_b = v(xdut.xcore.f1b)
 let s1_ga = v(xdut.xcore.g1a)
 let s1_gb = v(xdut.xcore.g1b)
-let s2_a = v(xdut.xcore.xstage2.a)
-let s2_b = v(xdut.xcore.xstage2.b)
+let s1_ha = v(xdut.xcore.h1a)
+let s1_hb = v(xdut.xcore.h1b)
+let s1_wr = v(xdut.xcore.wr1)
+let s1_wa = v(xdut.xcore.w1a)
+let s1_wb = v(xdut.xcore.w1b)
+let s2_a = v(xdut.xcore.f2a)
+let s2_b = v(xdut.xcore.f2b)
 let s2_ga = v(xdut.xcore.g2a)
 let s2_gb = v(xdut.xcore.g2b)
+let s2_ha = v(xdut.xcore.h2a)
+let s2_hb = v(xdut.xcore.h2b)
+let s2_wr = v(xdut.xcore.wr2)
+let s2_wa = v(xdut.xcore.w2a)
+let s2_wb = v(xdut.xcore.w2b)
 let fb = v(xdut.fb)
+
+* DIVIDER
+let idiv = @r.xdut.xdivider.xr1.rend1[i]
+
+* SUBSTRATE
+* Each PNP collector is the substrate, so the sum of their collector currents is what the
+* vertical transistors take from the pump.
+let isub = @q.xdut.xcore.xqp1a1.qsky130_fd_pr__pnp_05v5_w0p68l0p68[ic]
+let isub = isub + @q.xdut.xcore.xqp1a2.qsky130_fd_pr__pnp_05v5_w0p68l0p68[ic]
+let isub = isub + @q.xdut.xcore.xqp1b1.qsky130_fd_pr__pnp_05v5_w0p68l0p68[ic]
+let isub = isub + @q.xdut.xcore.xqp1b2.qsky130_fd_pr__pnp_05v5_w0p68l0p68[ic]
+let isub = isub + @q.xdut.xcore.xqpw1a.qsky130_fd_pr__pnp_05v5_w0p68l0p68[ic]
+let isub = isub + @q.xdut.xcore.xqpw1b.qsky130_fd_pr__pnp_05v5_w0p68l0p68[ic]
+let isub = isub + @q.xdut.xcore.xqph1a.qsky130_fd_pr__pnp_05v5_w0p68l0p68[ic]
+let isub = isub + @q.xdut.xcore.xqph1b.qsky130_fd_pr__pnp_05v5_w0p68l0p68[ic]
+let isub = isub + @q.xdut.xcore.xqp2a1.qsky130_fd_pr__pnp_05v5_w0p68l0p68[ic]
+let isub = isub + @q.xdut.xcore.xqp2a2.qsky130_fd_pr__pnp_05v5_w0p68l0p68[ic]
+let isub = isub + @q.xdut.xcore.xqp2b1.qsky130_fd_pr__pnp_05v5_w0p68l0p68[ic]
+let isub = isub + @q.xdut.xcore.xqp2b2.qsky130_fd_pr__pnp_05v5_w0p68l0p68[ic]
+let isub = isub + @q.xdut.xcore.xqpw2a.qsky130_fd_pr__pnp_05v5_w0p68l0p68[ic]
+let isub = isub + @q.xdut.xcore.xqpw2b.qsky130_fd_pr__pnp_05v5_w0p68l0p68[ic]
+let isub = isub + @q.xdut.xcore.xqph2a.qsky130_fd_pr__pnp_05v5_w0p68l0p68[ic]
+let isub = isub + @q.xdut.xcore.xqph2b.qsky130_fd_pr__pnp_05v5_w0p68l0p68[ic]
 
 * WELLS
 * Each stage ties its p-well and deep n-well to its input inside pump_core, so both read the
@@ -55,7 +111,7 @@ let s1_pw = v(vdd)
 let s1_dnw = v(vdd)
 let s2_pw = v(xdut.v1)
 let s2_dnw = v(xdut.v1)
-wrdata steady.dat clk clkp vout ivdd vdd v1 pa pb qa qb s1_a s1_b s1_ga s1_gb s2_a s2_b s2_ga s2_gb
-+ fb vref s1_pw s1_dnw s2_pw s2_dnw
+wrdata steady.dat clk clkp vout ivdd vdd v1 pa pb qa qb ra rb s1_a s1_b s1_ga s1_gb s1_ha s1_hb s1_wr s1_wa s1_wb
++ s2_a s2_b s2_ga s2_gb s2_ha s2_hb s2_wr s2_wa s2_wb fb vref s1_pw s1_dnw s2_pw s2_dnw isub idiv
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt clock_gen VDD VSS CLKP PA PB QA QB
+.subckt clock_gen VDD VSS CLKP PA PB QA QB RA RB
 
 * CLOCK INVERTER
 XMCN clkp_b CLKP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -20,6 +20,10 @@ XMHAP pa_high_b PA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.1
 XMHAN pa_high_b PA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-down, slow release
 XMHBP pb_high_b PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMHBN pb_high_b PB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMHRAP ra_high_b RA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ RA and RB load only their detectors, so these are a quarter size
+XMHRAN ra_high_b RA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMHRBP rb_high_b RB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHRBN rb_high_b RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * DETECTOR INVERTERS
 XMIAN pa_busy pa_low VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -32,15 +36,20 @@ XMIQBN qb_busy qb_low VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=
 XMIQBP qb_busy qb_low VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * CROSS-COUPLED NOR PAIR
-* fall_a asks PA to fall once CLKP is high and PB has finished rising, fall_b the mirror.
+* fall_a asks PA to fall once CLKP is high, PB has finished rising and RA has turned MPA off,
+* fall_b the mirror.
 XMFAN1 fall_a clkp_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMFAN2 fall_a pb_high_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMFAP1 fall_a_mid clkp_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMFAP2 fall_a pb_high_b fall_a_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFAN3 fall_a ra_high_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMFAP1 fall_a_mid clkp_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three in series
+XMFAP2 fall_a_low pb_high_b fall_a_mid VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMFAP3 fall_a ra_high_b fall_a_low VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMFBN1 fall_b CLKP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMFBN2 fall_b pa_high_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMFBP1 fall_b_mid CLKP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMFBP2 fall_b pa_high_b fall_b_mid VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFBN3 fall_b rb_high_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMFBP1 fall_b_mid CLKP VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMFBP2 fall_b_low pa_high_b fall_b_mid VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMFBP3 fall_b rb_high_b fall_b_low VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * MAIN PHASE GATES
 XMGAN1 pa_gate fall_a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -82,6 +91,18 @@ XMBQB1P qb_buffer qb_gate VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=
 XMBQB2N QB qb_buffer VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBQB2P QB qb_buffer VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
+* PMOS GATE BUFFERS
+* RB is the complement of QA and RA of QB, one stage later, so that each output switch turns
+* on with the input switch of the other half and turns off before its node moves.
+XMBRA1N ra_buffer qb_buffer VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMBRA1P ra_buffer qb_buffer VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBRA2N RA ra_buffer VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 pF in about 1 ns
+XMBRA2P RA ra_buffer VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMBRB1N rb_buffer qa_buffer VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMBRB1P rb_buffer qa_buffer VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBRB2N RB rb_buffer VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBRB2P RB rb_buffer VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+
 * WIRE LOADS
 Cw_clkp_b clkp_b 0 3f $ 30 um of met1 at 0.1 fF/um, to both NOR gates on the A side
 Cw_pa_low pa_low 0 0.5f $ 5 um of met1 at 0.1 fF/um
@@ -98,6 +119,12 @@ Cw_fall_a fall_a 0 1f $ 10 um of met1 at 0.1 fF/um
 Cw_fall_b fall_b 0 1f $ 10 um of met1 at 0.1 fF/um
 Cw_fall_a_mid fall_a_mid 0 0.1f $ shared diffusion, 1 um of li1
 Cw_fall_b_mid fall_b_mid 0 0.1f $ shared diffusion, 1 um of li1
+Cw_fall_a_low fall_a_low 0 0.1f $ shared diffusion, 1 um of li1
+Cw_fall_b_low fall_b_low 0 0.1f $ shared diffusion, 1 um of li1
+Cw_ra_high_b ra_high_b 0 1.5f $ 15 um of met1 at 0.1 fF/um, across to the A-side NOR
+Cw_rb_high_b rb_high_b 0 1.5f $ 15 um of met1 at 0.1 fF/um, across to the B-side NOR
+Cw_ra_buffer ra_buffer 0 0.5f $ 5 um of met1 at 0.1 fF/um
+Cw_rb_buffer rb_buffer 0 0.5f $ 5 um of met1 at 0.1 fF/um
 Cw_pa_gate_mid pa_gate_mid 0 0.1f $ shared diffusion, 1 um of li1
 Cw_pb_gate_mid pb_gate_mid 0 0.1f $ shared diffusion, 1 um of li1
 Cw_qa_gate_mid qa_gate_mid 0 0.1f $ shared diffusion, 1 um of li1

@@ -126,30 +126,45 @@ def ripple_window(time, clock, pump_clock, level, after, stop=None, skip=0):
 def stage_nodes(stage):
     """Node columns of one pump stage; stage 2 takes the phases exchanged."""
     vin, vout = ("vdd", "v1") if stage == 1 else ("v1", "vout")
-    pa, pb, qa, qb = ("pa", "pb", "qa", "qb") if stage == 1 else ("pb", "pa", "qb", "qa")
-    prefix = f"s{stage}_"
-    return {"vin": vin, "vout": vout, "pa": pa, "pb": pb, "qa": qa, "qb": qb,
-            "a": prefix + "a", "b": prefix + "b", "ga": prefix + "ga", "gb": prefix + "gb"}
+    phases = ("pa", "pb", "qa", "qb", "ra", "rb")
+    if stage == 2:
+        phases = ("pb", "pa", "qb", "qa", "rb", "ra")
+    nodes = {"vin": vin, "vout": vout}
+    nodes.update(zip(("pa", "pb", "qa", "qb", "ra", "rb"), phases))
+    for name in ("a", "b", "ga", "gb", "ha", "hb", "wr", "wa", "wb"):
+        nodes[name] = f"s{stage}_{name}"
+    return nodes
 
 
 def pump_devices(stage):
     """(name, gate, channel ends) of every g5v0d10v5 device, and (name, top, bottom) of every MIM."""
     n = stage_nodes(stage)
     mos = [
-        (f"s{stage}.mna", n["ga"], (n["a"], n["vin"])),
-        (f"s{stage}.mnb", n["gb"], (n["b"], n["vin"])),
-        (f"s{stage}.mpa", n["b"], (n["a"], n["vout"])),
-        (f"s{stage}.mpb", n["a"], (n["b"], n["vout"])),
-        (f"s{stage}.mxa", n["gb"], (n["ga"], n["vin"])),
-        (f"s{stage}.mxb", n["ga"], (n["gb"], n["vin"])),
+        ("mna", n["ga"], (n["a"], n["vin"])),
+        ("mnb", n["gb"], (n["b"], n["vin"])),
+        ("mpa", n["ha"], (n["a"], n["vout"])),
+        ("mpb", n["hb"], (n["b"], n["vout"])),
+        ("mxa", n["gb"], (n["ga"], n["vin"])),
+        ("mxb", n["ga"], (n["gb"], n["vin"])),
+        ("mwna", n["ga"], (n["wa"], n["vin"])),
+        ("mwnb", n["gb"], (n["wb"], n["vin"])),
+        ("mwpa", n["wb"], (n["wa"], n["wr"])),
+        ("mwpb", n["wa"], (n["wb"], n["wr"])),
+        ("mha", n["hb"], (n["ha"], n["vout"])),
+        ("mhb", n["ha"], (n["hb"], n["vout"])),
     ]
     mim = [
-        (f"s{stage}.ca", n["a"], n["pa"]),
-        (f"s{stage}.cb", n["b"], n["pb"]),
-        (f"s{stage}.cxa", n["ga"], n["qa"]),
-        (f"s{stage}.cxb", n["gb"], n["qb"]),
+        ("ca", n["a"], n["pa"]),
+        ("cb", n["b"], n["pb"]),
+        ("cxa", n["ga"], n["qa"]),
+        ("cxb", n["gb"], n["qb"]),
+        ("cwa", n["wa"], n["pa"]),
+        ("cwb", n["wb"], n["pb"]),
+        ("cha", n["ha"], n["ra"]),
+        ("chb", n["hb"], n["rb"]),
     ]
-    return mos, mim
+    return [(f"s{stage}.{name}", gate, ends) for name, gate, ends in mos], \
+        [(f"s{stage}.{name}", top, bottom) for name, top, bottom in mim]
 
 
 GROUND = "0"
@@ -179,8 +194,8 @@ def stress(table, start, stop):
             channel_pairs += [(one, other), (other, one)]
         for _, top, bottom in mim:
             mim_pairs += [(top, bottom), (bottom, top)]
-    # The divider and the VREF decoupling hold the other MIM capacitors of the macro.
-    mim_pairs += [("vout", "fb"), ("fb", GROUND), ("vref", GROUND)]
+    # The V1 reservoir, the divider and the VREF decoupling hold the other MIM capacitors.
+    mim_pairs += [("v1", GROUND), ("vout", "fb"), ("fb", GROUND), ("vref", GROUND)]
     return {
         "max_vgs_hv": worst_difference(table, gate_pairs, start, stop)[0],
         "max_vds_hv": worst_difference(table, channel_pairs, start, stop)[0],
@@ -188,20 +203,58 @@ def stress(table, start, stop):
     }
 
 
-def junction_bias(table, start, stop):
-    """Worst forward bias of a PMOS drain over its n-well and of a p-well over its flying nodes."""
-    drain, pwell = [], []
+def drain_pairs(main_only=False):
+    """(p+ drain, its n-well rail) for every PMOS drain of the pump, or for the main switches only."""
+    pairs = []
     for stage in (1, 2):
         n = stage_nodes(stage)
-        drain += [(n["a"], n["vout"]), (n["b"], n["vout"])]
-        pwell += [(n["vin"], n["a"]), (n["vin"], n["b"])]
+        names = ("a", "b") if main_only else ("a", "b", "wa", "wb", "ha", "hb")
+        pairs += [(n[name], n["wr"]) for name in names]
+    return pairs
+
+
+def junction_bias(table, start, stop):
+    """Worst forward bias of a PMOS drain over its well rail and of a p-well over its n+ drains."""
+    pwell = []
+    for stage in (1, 2):
+        n = stage_nodes(stage)
+        pwell += [(n["vin"], n[name]) for name in ("a", "b", "wa", "wb", "ga", "gb")]
     figures = {
-        "fwd_pdrain_nwell": worst_difference(table, drain, start, stop)[0],
+        "fwd_pdrain_nwell": worst_difference(table, drain_pairs(), start, stop)[0],
         "fwd_pwell_flying": worst_difference(table, pwell, start, stop)[0],
     }
     figures["fwd_pwell_dnw"] = worst_difference(
         table, [("s1_pw", "s1_dnw"), ("s2_pw", "s2_dnw")], start, stop)[0]
     return figures
+
+
+def first_lift_bias(table, vdd, start, stop):
+    """Worst forward bias of a main drain over its well rail in the first clock period of each burst."""
+    time = column(table, "time")
+    level = CLOCK_LEVEL_SHARE * vdd
+    period = clock_period(time, column(table, "clk"), level)
+    starts = [edge for edge in burst_starts(crossings(time, column(table, "clkp"), level), period)
+              if start <= edge <= stop]
+    if not starts:
+        raise MeasureError("no burst starts inside the window")
+    return max(worst_difference(table, drain_pairs(main_only=True), edge, edge + period)[0]
+               for edge in starts)
+
+
+def substrate(table, iload, start, stop):
+    """Mean collector current of the PNPs and its share of the current delivered to the output.
+
+    The output delivers the load and the divider current, read through the top divider unit.
+    """
+    time = column(table, "time")
+    substrate_current = mean_between(time, column(table, "isub"), start, stop)
+    delivered = iload + mean_between(time, column(table, "idiv"), start, stop)
+    if not delivered > 0:
+        raise MeasureError("no current is delivered to the output")
+    return {
+        "substrate_current": substrate_current * 1e6,
+        "substrate_pct": 100 * substrate_current / delivered,
+    }
 
 
 # BENCHES
@@ -234,7 +287,9 @@ def steady(table, vdd, iload, settle):
     }
     if iload > 0:
         figures["efficiency_pct"] = 100 * vout_mean * iload / (vdd * supply_mean)
+    figures.update(substrate(table, iload, start, stop))
     figures.update(junction_bias(table, start, stop))
+    figures["fwd_first_lift"] = first_lift_bias(table, vdd, start, stop)
     figures.update(stress(table, time[0], time[-1]))
     return figures
 

@@ -30,10 +30,10 @@ def square(t, high_from, high_to):
 def steady_table(stop=6e-6, step=1e-9, extra=None):
     count = int(round(stop / step)) + 1
     table = {name: [] for name in ("time", "clk", "clkp", "vout", "ivdd", "vdd", "v1",
-                                   "pa", "pb", "qa", "qb", "fb", "vref",
-                                   "s1_pw", "s1_dnw", "s2_pw", "s2_dnw")}
+                                   "pa", "pb", "qa", "qb", "ra", "rb", "fb", "vref",
+                                   "s1_pw", "s1_dnw", "s2_pw", "s2_dnw", "isub", "idiv")}
     for stage in (1, 2):
-        for node in ("a", "b", "ga", "gb"):
+        for node in ("a", "b", "ga", "gb", "ha", "hb", "wr", "wa", "wb"):
             table[f"s{stage}_{node}"] = []
     for index in range(count):
         t = index * step
@@ -51,6 +51,10 @@ def steady_table(stop=6e-6, step=1e-9, extra=None):
         table["pb"].append(0.0)
         table["qa"].append(0.0)
         table["qb"].append(VDD)
+        table["ra"].append(0.0)
+        table["rb"].append(VDD)
+        table["isub"].append(0.01e-6)
+        table["idiv"].append(0.3e-6)
         table["s1_a"].append(3.5)
         table["s1_b"].append(VDD)
         table["s1_ga"].append(VDD)
@@ -59,6 +63,12 @@ def steady_table(stop=6e-6, step=1e-9, extra=None):
         table["s2_b"].append(4.0)
         table["s2_ga"].append(3.5)
         table["s2_gb"].append(5.3)
+        for stage, (vin, out) in ((1, (VDD, 3.5)), (2, (3.5, 4.0))):
+            table[f"s{stage}_ha"].append(out - 1.6)
+            table[f"s{stage}_hb"].append(out)
+            table[f"s{stage}_wr"].append(vin + 1.6)
+            table[f"s{stage}_wa"].append(vin + 1.6)
+            table[f"s{stage}_wb"].append(vin)
         table["fb"].append(1.2)
         table["vref"].append(1.2)
         table["s1_pw"].append(VDD)
@@ -167,11 +177,29 @@ def test_disable_on_a_skipped_cycle(pumping, expected):
 @pytest.mark.parametrize("stage_node, other_node", [("s1_b", "s2_b"), ("s2_b", "s1_b")])
 def test_forward_bias_takes_the_worst_in_either_order(stage_node, other_node):
     table = steady_table(stop=1e-6)
-    table["vout"] = [4.0] * len(table["time"])
-    table[stage_node] = [3.5 + 0.3 if stage_node == "s1_b" else 4.0 + 0.3] * len(table["time"])
-    table[other_node] = [3.5 + 0.1 if other_node == "s1_b" else 4.0 + 0.1] * len(table["time"])
+    rail = {"s1_b": "s1_wr", "s2_b": "s2_wr"}
+    table[stage_node] = [value + 0.3 for value in table[rail[stage_node]]]
+    table[other_node] = [value + 0.1 for value in table[rail[other_node]]]
     figures = measure.junction_bias(table, 0.0, 1e-6)
     assert figures["fwd_pdrain_nwell"] == pytest.approx(0.3, abs=1e-9)
+
+
+def test_substrate_share_of_the_delivered_current():
+    figures = measure.steady(steady_table(), VDD, 2e-6, settle=1e-6)
+    assert figures["substrate_current"] == pytest.approx(0.01, abs=1e-6)
+    assert figures["substrate_pct"] == pytest.approx(100 * 0.01 / 2.3, rel=1e-4)
+
+
+def test_first_lift_reads_only_the_first_period_of_a_burst():
+    table = steady_table()
+    time = table["time"]
+    # 0.4 V over the rail in the first pump period of each burst, 0.7 V two periods later.
+    table["s2_a"] = [rail + (0.4 if t % (BURST * PERIOD) < 60e-9 else
+                             0.7 if 200e-9 < t % (BURST * PERIOD) < 260e-9 else -1.0)
+                     for t, rail in zip(time, table["s2_wr"])]
+    figures = measure.steady(table, VDD, 2e-6, settle=1e-6)
+    assert figures["fwd_first_lift"] == pytest.approx(0.4, abs=1e-9)
+    assert figures["fwd_pdrain_nwell"] == pytest.approx(0.7, abs=1e-9)
 
 
 def test_divider_capacitor_counts_in_the_mim_stress():
