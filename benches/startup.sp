@@ -27,8 +27,27 @@ Cready ready 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
+save vdd clk en ready vout xdut.clkp xdut.v1 xdut.xcore.f1a xdut.xcore.f1b xdut.xcore.f2a xdut.xcore.f2b
++ xdut.xcore.wr1 xdut.xcore.wr2 xdut.xcore.g1a xdut.xcore.g1b xdut.xcore.g2a xdut.xcore.g2b
++ xdut.xcore.h1a xdut.xcore.h1b xdut.xcore.h2a xdut.xcore.h2b
 run
 let clkp = v(xdut.clkp)
-wrdata startup.dat clk clkp en ready vout
+let v1 = v(xdut.v1)
+let s1_a = v(xdut.xcore.f1a)
+let s1_b = v(xdut.xcore.f1b)
+let s2_a = v(xdut.xcore.f2a)
+let s2_b = v(xdut.xcore.f2b)
+let s1_wr = v(xdut.xcore.wr1)
+let s2_wr = v(xdut.xcore.wr2)
+let s1_ga = v(xdut.xcore.g1a)
+let s1_gb = v(xdut.xcore.g1b)
+let s2_ga = v(xdut.xcore.g2a)
+let s2_gb = v(xdut.xcore.g2b)
+let s1_ha = v(xdut.xcore.h1a)
+let s1_hb = v(xdut.xcore.h1b)
+let s2_ha = v(xdut.xcore.h2a)
+let s2_hb = v(xdut.xcore.h2b)
+wrdata startup.dat clk clkp en ready vout vdd v1 s1_a s1_b s2_a s2_b s1_wr s2_wr s1_ga s1_gb s2_ga s2_gb
++ s1_ha s1_hb s2_ha s2_hb
 .endc
 .end

@@ -311,12 +311,37 @@ def startup(table, vdd, settle):
         raise MeasureError(f"READY never rises in the {time[-1] * 1e6:.3g} us run")
     start, stop, periods, _ = ripple_window(
         time, column(table, "clk"), column(table, "clkp"), CLOCK_LEVEL_SHARE * vdd, after[0] + settle)
-    return {
+    figures = {
         "t_start": (after[0] - enables[0]) * 1e6,
         "vout_settled": mean_between(time, column(table, "vout"), start, stop),
         "vout_at_ready": value_at(time, column(table, "vout"), after[0]),
         "ripple_periods": periods,
+        "fwd_after_ready": worst_difference(table, drain_pairs(main_only=True), after[0], time[-1])[0],
     }
+    figures.update(auxiliary_levels(table, start, stop))
+    return figures
+
+
+def auxiliary_levels(table, start, stop):
+    """Levels of the auxiliary doublers over [start, stop], against each stage's input and output.
+
+    well_rail: lowest well rail over the stage input; gate_boost: highest NMOS gate over the
+    input; pgate_depth: deepest PMOS gate under the stage output.
+    """
+    time = column(table, "time")
+    figures = {}
+    for stage in (1, 2):
+        n = stage_nodes(stage)
+        vin, vout, rail = column(table, n["vin"]), column(table, n["vout"]), column(table, n["wr"])
+        inside = [index for index, t in enumerate(time) if start <= t <= stop]
+        if not inside:
+            raise MeasureError("no samples inside the window")
+        figures[f"well_rail_s{stage}"] = min(rail[i] - vin[i] for i in inside)
+        figures[f"gate_boost_s{stage}"] = max(
+            max(column(table, n[gate])[i] - vin[i] for i in inside) for gate in ("ga", "gb"))
+        figures[f"pgate_depth_s{stage}"] = max(
+            max(vout[i] - column(table, n[gate])[i] for i in inside) for gate in ("ha", "hb"))
+    return figures
 
 
 def segments(time, enable, load, vdd, shortest=0.2e-6):
