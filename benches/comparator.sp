@@ -34,7 +34,7 @@ XMtwin 0 tap 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cw_tap tap 0 6f $ as on the loaded tap
 
 * DEVICE AND NEXT STAGE
-Xdut vdd_comp 0 clkc inp inn below comparator
+Xdut vdd_comp 0 clkc inp inn 0 below comparator
 Xnext below 0 0 vdd vdd below_b sky130_fd_sc_hd__inv_1
 Cw_below below 0 5f $ 50 um of met1 at 0.1 fF/um
 .ic v(below)={vdd}

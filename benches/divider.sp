@@ -13,7 +13,7 @@ XDUT vout fb 0 divider
 * decision and draws no kickback current that would blur the ratio.
 Vsupply vdd 0 {vdd}
 Vref vref 0 1.2
-Xcomparator vdd 0 0 fb vref below comparator
+Xcomparator vdd 0 0 fb vref 0 below comparator
 
 .control
 save i(vramp) vout fb

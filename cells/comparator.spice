@@ -1,4 +1,4 @@
-.subckt comparator VDD VSS CLKC INP INN BELOW
+.subckt comparator VDD VSS CLKC INP INN CLEAR BELOW
 
 * CLOCK INVERTER
 XMCN clk_b CLKC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -34,11 +34,15 @@ XMBN2N set_b out_n_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0
 XMBN2P set_b out_n_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * SR LATCH
-* set_b falls when INN wins, which sets BELOW.
+* set_b falls when INN wins, which sets BELOW. CLKC rests low, in evaluation, while the macro
+* is disabled, so a decision can hold set_b low for microseconds. CLEAR overrides it. The set
+* PMOS keep their width, so that set_b and reset_b still drive equal gates.
 XMSN1 BELOW set_b set_mid VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMSN2 set_mid above VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMSP1 BELOW set_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMSP2 BELOW above VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSN3 BELOW CLEAR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ CLEAR cuts the pull-up, so nothing fights it
+XMSP1 BELOW set_b clear_mid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSP2 BELOW above clear_mid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSP3 clear_mid CLEAR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice a set PMOS, so the stack keeps two thirds of its pull-up
 XMRN1 above reset_b reset_mid VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMRN2 reset_mid BELOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMRP1 above reset_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -60,6 +64,7 @@ Cw_reset_b reset_b 0 1f $ 10 um of met1 at 0.1 fF/um, to the latch
 Cw_set_b set_b 0 1f $ 10 um of met1 at 0.1 fF/um, to the latch
 Cw_set_mid set_mid 0 0.1f $ shared diffusion, 1 um of li1
 Cw_reset_mid reset_mid 0 0.1f $ shared diffusion, 1 um of li1
+Cw_clear_mid clear_mid 0 0.1f $ shared diffusion, 1 um of li1
 Cw_above above 0 0.5f $ 5 um of met1 at 0.1 fF/um
 
 .ends comparator

@@ -5,7 +5,8 @@ module pulse_skip (
     input  logic BELOW,  // comparator decision, high to pump
     output logic CLKC,
     output logic CLKP,
-    output logic READY
+    output logic READY,
+    output logic CLEAR   // holds the comparator's SR latch at "do not pump"
 );
 
   logic enable_meta;
@@ -37,13 +38,16 @@ module pulse_skip (
   assign CLKC = CLK & comparator_gate;
 
   // FRESH DECISION
-  // The SR latch in the comparator keeps its decision through a disable, so the pump gate
-  // stays shut until a CLKC falling edge has passed since the synchroniser released.
+  // The StrongARM holds its last decision while CLKC rests low, and an evaluation with VREF
+  // missing resolves neither way, so the SR latch is cleared until the first evaluation
+  // starts. fresh rises on that falling edge, after a rising CLKC edge has reset the StrongARM.
   always_ff @(negedge CLK or negedge EN)
     if (!EN)
       fresh <= 1'b0;
     else if (comparator_gate)
       fresh <= 1'b1;
+
+  assign CLEAR = !fresh;
 
   // PUMP CLOCK GATE
   always_latch

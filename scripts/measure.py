@@ -325,6 +325,30 @@ def sequence(table, vdd, settle):
     return windows, at_ready, disables_on_skip(table, vdd)
 
 
+def no_reference(table, vdd, shortest=5e-6):
+    """Pump edges and READY rises after EN rises, with the run at least shortest beyond it."""
+    time = column(table, "time")
+    level = 0.5 * vdd
+    enables = crossings(time, column(table, "en"), level)
+    if not enables:
+        raise MeasureError("EN never rises")
+    if time[-1] - enables[0] < shortest:
+        raise MeasureError(f"the record ends {(time[-1] - enables[0]) * 1e6:.3g} us after EN rises, "
+                           f"not {shortest * 1e6:.3g} us")
+    clock_edges = [edge for edge in crossings(time, column(table, "clk"), level) if edge > enables[0]]
+    if len(clock_edges) < 0.5 * shortest / clock_period(time, column(table, "clk"), level):
+        raise MeasureError(f"only {len(clock_edges)} clock edges after EN rises")
+    pump_edges = [edge for edge in crossings(time, column(table, "clkp"), level) if edge > enables[0]]
+    ready_rises = [edge for edge in crossings(time, column(table, "ready"), level) if edge > enables[0]]
+    return {
+        "pump_edges": len(pump_edges),
+        "ready_rises": len(ready_rises),
+        "clock_edges": len(clock_edges),
+        "vout_end": column(table, "vout")[-1],
+        "below_end": column(table, "below")[-1],
+    }
+
+
 # COMMAND LINE
 
 def environment_number(name):
@@ -344,7 +368,7 @@ def print_figures(figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of the whole-macro benches")
-    parser.add_argument("bench", choices=["steady", "startup", "sequence"])
+    parser.add_argument("bench", choices=["steady", "startup", "sequence", "no_reference"])
     parser.add_argument("--table", help="wrdata file (default: BENCH.dat in $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, help="supply (default: $SIGNOFF_VDD)")
     parser.add_argument("--iload", type=float, help="load in A (default: $SIGNOFF_ILOAD)")
@@ -362,6 +386,8 @@ def main(argv=None):
             print_figures(steady(table, vdd, iload, settle))
         elif options.bench == "startup":
             print_figures(startup(table, vdd, 2e-6 if options.settle is None else options.settle))
+        elif options.bench == "no_reference":
+            print_figures(no_reference(table, vdd))
         else:
             windows, at_ready, on_skip = sequence(
                 table, vdd, 2e-6 if options.settle is None else options.settle)

@@ -22,7 +22,7 @@ yosys iopadmap -bits -inpad sky130_fd_sc_hd__clkbuf_2 X:A pulse_skip/CLK
 
 # OUTPUT DRIVERS
 yosys iopadmap -bits -outpad sky130_fd_sc_hd__clkbuf_4 A:X pulse_skip/CLKC pulse_skip/CLKP
-yosys iopadmap -bits -outpad sky130_fd_sc_hd__buf_2 A:X pulse_skip/READY
+yosys iopadmap -bits -outpad sky130_fd_sc_hd__buf_2 A:X pulse_skip/READY pulse_skip/CLEAR
 yosys opt_clean -purge
 yosys rename -enumerate
 yosys check -assert

@@ -162,6 +162,41 @@ def test_disable_on_a_skipped_cycle(pumping, expected):
     assert measure.disables_on_skip(table, VDD) == [expected]
 
 
+def no_reference_table(pump_from=None, ready_from=None, stop=7e-6, enable_at=1e-6):
+    time = [index * 1e-9 for index in range(int(round(stop / 1e-9)) + 1)]
+    pumping = [pump_from is not None and t >= pump_from for t in time]
+    return {
+        "time": time,
+        "clk": [square(t, 0.0, 50e-9) for t in time],
+        "clkp": [square(t, 2e-9, 50e-9) if pump else 0.0 for t, pump in zip(time, pumping)],
+        "en": [VDD if t >= enable_at else 0.0 for t in time],
+        "ready": [VDD if ready_from is not None and t >= ready_from else 0.0 for t in time],
+        "vout": [0.1] * len(time),
+        "below": [VDD if pump else 0.0 for pump in pumping],
+    }
+
+
+def test_no_reference_quiet_run_gives_zero():
+    figures = measure.no_reference(no_reference_table(), VDD)
+    assert figures["pump_edges"] == 0
+    assert figures["ready_rises"] == 0
+    assert figures["clock_edges"] == 60
+
+
+def test_no_reference_counts_only_after_enable():
+    table = no_reference_table(pump_from=0.5e-6, ready_from=6.05e-6)
+    table["ready"] = [VDD if 0.2e-6 <= t < 0.4e-6 or t >= 6.05e-6 else 0.0 for t in table["time"]]
+    figures = measure.no_reference(table, VDD)
+    assert figures["pump_edges"] == 60
+    assert figures["ready_rises"] == 1
+
+
+def test_no_reference_counts_a_burst():
+    table = no_reference_table()
+    table["clkp"] = [square(t, 2e-9, 50e-9) if 2e-6 <= t < 3.5e-6 else 0.0 for t in table["time"]]
+    assert measure.no_reference(table, VDD)["pump_edges"] == 15
+
+
 # WORST OF SEVERAL
 
 @pytest.mark.parametrize("stage_node, other_node", [("s1_b", "s2_b"), ("s2_b", "s1_b")])
@@ -224,6 +259,31 @@ def test_missing_column_fails():
         measure.steady(table, VDD, 0.0, settle=0.1e-6)
 
 
+@pytest.mark.parametrize("name", ["clkp", "ready", "en", "below"])
+def test_no_reference_missing_column_fails(name):
+    table = no_reference_table()
+    del table[name]
+    with pytest.raises(measure.MeasureError):
+        measure.no_reference(table, VDD)
+
+
+def test_no_reference_without_enable_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.no_reference(no_reference_table(enable_at=8e-6), VDD)
+
+
+def test_no_reference_short_run_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.no_reference(no_reference_table(stop=4e-6), VDD)
+
+
+def test_no_reference_stopped_clock_fails():
+    table = no_reference_table()
+    table["clk"] = [value if t < 2e-6 else 0.0 for t, value in zip(table["time"], table["clk"])]
+    with pytest.raises(measure.MeasureError):
+        measure.no_reference(table, VDD)
+
+
 def test_too_short_a_run_fails():
     with pytest.raises(measure.MeasureError):
         measure.steady(steady_table(stop=0.6e-6), VDD, 0.0, settle=0.1e-6)
@@ -240,6 +300,25 @@ def test_command_line_prints_figures_and_fails_on_bad_input(tmp_path):
     bad = subprocess.run([sys.executable, script, "steady", "--table", str(tmp_path / "none.dat"),
                           "--vdd", "1.8", "--iload", "0"], capture_output=True, text=True)
     assert bad.returncode != 0 and "cannot read" in bad.stderr
+
+
+def test_command_line_no_reference(tmp_path):
+    path = tmp_path / "no_reference.dat"
+    write_table(path, no_reference_table())
+    script = os.path.join(ROOT, "scripts", "measure.py")
+    good = subprocess.run([sys.executable, script, "no_reference", "--table", str(path), "--vdd", "1.8"],
+                          capture_output=True, text=True)
+    assert good.returncode == 0, good.stderr
+    assert "pump_edges = 0\n" in good.stdout and "ready_rises = 0\n" in good.stdout
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    bad = subprocess.run([sys.executable, script, "no_reference", "--table", str(path), "--vdd", "1.8"],
+                         capture_output=True, text=True)
+    assert bad.returncode != 0 and "not numeric" in bad.stderr
+    missing = subprocess.run([sys.executable, script, "no_reference", "--table", str(tmp_path / "none.dat"),
+                              "--vdd", "1.8"], capture_output=True, text=True)
+    assert missing.returncode != 0 and "cannot read" in missing.stderr
 
 
 def test_first_burst_is_left_out_of_the_steady_window():

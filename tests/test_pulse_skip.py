@@ -11,7 +11,7 @@ RTL = ROOT / "rtl" / "pulse_skip.sv"
 BENCH = ROOT / "tests" / "cases" / "pulse_skip_tb.sv"
 GATES = ROOT / "build" / "pulse_skip.v"
 
-SCENARIOS = ["reset", "decided", "stale", "no_reference", "ready"]
+SCENARIOS = ["reset", "decided", "stale", "no_reference", "stale_no_reference", "unresolved", "ready"]
 
 
 def tool(name):

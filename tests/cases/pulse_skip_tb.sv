@@ -8,6 +8,7 @@ module pulse_skip_tb;
   wire  CLKC;
   wire  CLKP;
   wire  READY;
+  wire  CLEAR;
 
   pulse_skip dut (.*);
 
@@ -16,33 +17,58 @@ module pulse_skip_tb;
   int    unknown_outputs = 0;
 
   // COMPARATOR
-  // Decisions come from the list first, then from an LFSR if random_decisions is set, and
-  // say "above" otherwise. BELOW keeps the last one through a disable, as the SR latch does.
-  logic        decisions[$];
+  // The StrongARM decides when CLKC falls and holds the decision until CLKC rises again. It
+  // also decides when EN falls and stops CLKC low, and holds that decision through the disable.
+  // An unresolved evaluation, as with VREF missing, leaves both of its outputs high like the
+  // reset phase does. Decisions come from the list first, then from an LFSR if
+  // random_decisions is set, and say "above" otherwise.
+  localparam int SAYS_ABOVE = 0;
+  localparam int SAYS_BELOW = 1;
+  localparam int UNRESOLVED = 2;
+
+  int          decisions[$];
   logic [15:0] lfsr = 16'hace1;
   logic        random_decisions = 1'b0;
-  logic        stuck_above = 1'b0;
+  logic        no_reference = 1'b0;
+  int          strongarm = UNRESOLVED;
   logic        have_decision;
   logic        last_decision;
 
-  function automatic logic next_decision();
-    if (stuck_above)
-      return 1'b0;
+  function automatic int next_decision();
+    if (no_reference)
+      return UNRESOLVED;
     if (decisions.size() > 0)
       return decisions.pop_front();
     if (random_decisions) begin
       lfsr = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
       return lfsr[0];
     end
-    return 1'b0;
+    return SAYS_ABOVE;
   endfunction
 
-  always @(negedge CLKC)
+  always @(negedge CLKC) begin
+    int decision;
+    decision = next_decision();
     if (EN === 1'b1) begin
-      last_decision = next_decision();
       have_decision = 1'b1;
-      BELOW <= #1 last_decision;
+      if (decision != UNRESOLVED)
+        last_decision = decision == SAYS_BELOW;
     end
+    strongarm <= #1 decision;
+  end
+
+  always @(posedge CLKC)
+    strongarm <= #1 UNRESOLVED;
+
+  // SR LATCH
+  // CLEAR wins over a decision held on the set input.
+  always @(CLEAR or strongarm)
+    if (CLEAR === 1'b1)
+      BELOW <= #1 1'b0;
+    else if (CLEAR === 1'b0 && strongarm == SAYS_BELOW)
+      BELOW <= #1 1'b1;
+    else if (CLEAR === 1'b0 && strongarm == SAYS_ABOVE)
+      BELOW <= #1 1'b0;
 
   // CLOCK
   initial begin
@@ -64,6 +90,7 @@ module pulse_skip_tb;
   always @(EN)
     if (EN !== 1'b1) begin
       have_decision  = 1'b0;
+      last_decision  = 1'b0;
       passed_edges   = 0;
       ready_expected = 1'b0;
     end
@@ -118,16 +145,22 @@ module pulse_skip_tb;
     if (!$value$plusargs("scenario=%s", scenario))
       $fatal(1, "no +scenario given");
 
+    // CLKC falls from unknown when EN goes low, which is an evaluation. Without VREF the
+    // transistors power up with BELOW high, and that evaluation leaves it there.
     EN = 1'bx;
-    BELOW = 1'bx;
+    no_reference = scenario == "no_reference";
+    BELOW = no_reference ? 1'b1 : 1'bx;
     #5 EN = 1'b0;
     #5 check_known("reset with CLK unknown");
     #200 check_known("reset with CLK running");
-    BELOW = 1'b0;
 
     if (scenario == "reset") begin
-      BELOW = 1'b1;
-      repeat (10) @(negedge CLK) check_known("EN low");
+      strongarm = SAYS_BELOW;
+      repeat (10) @(negedge CLK) begin
+        check_known("EN low");
+        if (BELOW !== 1'b0)
+          fail("BELOW not cleared while EN is low");
+      end
     end else if (scenario == "decided") begin
       random_decisions = 1'b1;
       enable_for(6us);
@@ -139,8 +172,10 @@ module pulse_skip_tb;
       decisions = '{1, 1, 1, 1, 1, 1, 1, 1};
       enable_for(500ns);
       disable_for(2us);
-      if (BELOW !== 1'b1)
-        fail("BELOW should be left high through the disable");
+      if (strongarm != SAYS_BELOW)
+        fail("the StrongARM should hold a decision to pump through the disable");
+      if (BELOW !== 1'b0)
+        fail("BELOW not cleared through the disable");
       decisions = '{0, 0, 1, 0};
       pump_edges = 0;
       enable_for(400ns);
@@ -150,12 +185,35 @@ module pulse_skip_tb;
       if (pump_edges != 1)
         fail($sformatf("%0d pump edges after the fresh decisions, expected 1", pump_edges));
     end else if (scenario == "no_reference") begin
-      stuck_above = 1'b1;
+      if (BELOW !== 1'b0)
+        fail("BELOW not cleared while EN is low");
       enable_for(20us);
       if (pump_edges != 0)
-        fail("pump edge without a decision to pump");
+        fail($sformatf("%0d pump edges without a decision to pump", pump_edges));
       if (READY !== 1'b0)
-        fail("READY high with every decision above");
+        fail("READY high with every evaluation unresolved");
+      if (BELOW !== 1'b0)
+        fail("BELOW high with every evaluation unresolved");
+    end else if (scenario == "stale_no_reference") begin
+      decisions = '{1, 1, 1, 1, 1, 1, 1, 1};
+      enable_for(500ns);
+      disable_for(2us);
+      if (strongarm != SAYS_BELOW)
+        fail("the StrongARM should hold a decision to pump through the disable");
+      no_reference = 1'b1;
+      pump_edges = 0;
+      enable_for(5us);
+      if (pump_edges != 0)
+        fail($sformatf("%0d pump edges from the stale decision", pump_edges));
+      if (READY !== 1'b0)
+        fail("READY high with every evaluation unresolved");
+    end else if (scenario == "unresolved") begin
+      decisions = '{1, UNRESOLVED, UNRESOLVED, 0, UNRESOLVED, UNRESOLVED, 1, 0};
+      enable_for(1us);
+      if (pump_edges != 4)
+        fail($sformatf("%0d pump edges, expected 4", pump_edges));
+      if (READY !== 1'b1)
+        fail("READY low after a passed edge and a blocked one");
     end else if (scenario == "ready") begin
       decisions = '{0, 0, 1, 1, 0};
       enable_for(500ns);
