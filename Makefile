@@ -1,7 +1,7 @@
 BUILD := build
 KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all test signoff dr3 reversion-corners clean
+.PHONY: all test signoff reversion-corners crossings clean
 
 all: $(BUILD)/pulse_skip.spice
 
@@ -21,14 +21,13 @@ test: all
 signoff: all
 	signoff run signoff/agrafe_pump.toml
 
-# DESIGN REVIEW RUNS
-# The steady bench with and without the parasitic npn at each flying node, outside CI.
-dr3: all
-	python3 scripts/dr3_npn.py
-
-# The reversion bench at ff_hot and at ff, -40 C, 1.98 V, outside CI.
+# CORNER RUNS
+# Outside CI, on a variant of the sign-off configuration written under build/corner_runs.
 reversion-corners: all
-	signoff sim benches/reversion_corners.toml reversion
+	python3 scripts/corner_runs.py reversion
+
+crossings: all
+	python3 scripts/corner_runs.py crossings
 
 clean:
 	rm -f $(BUILD)/pulse_skip.*
