@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import concurrent.futures
+import glob
 import json
 import math
 import os
@@ -15,6 +16,7 @@ OUT = os.path.join("build", "corner_runs")
 
 # Each job is one signoff sim on one core, so four jobs at once keep to four ngspice threads.
 WORKERS = 4
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # CORNERS
 # A run's corner comes from the main configuration where it has one of that name.
@@ -144,56 +146,78 @@ def simulate(path, run, corner, bench):
     out = os.path.join(OUT, run, f"{corner}_{bench}")
     command = ["signoff", "sim", path, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", out]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    return corner, bench, result
+    return corner, bench, out, result
 
 
 def parse(bench, corner, output):
-    """Figures of the bench line and (status, value, text) of each row line."""
-    figures, rows, faults = {}, {}, []
+    """The fault of the bench line, if any, and (status, value) of each row line."""
+    fault, rows = None, {}
     for line in output.splitlines():
         match = re.match(rf"^{re.escape(bench)} {re.escape(corner)}\b[^:]*:\s*(.*)$", line)
+        if match and not re.match(r"\w+=", match.group(1)):
+            fault = match.group(1)
+        match = re.match(r"^row (\w+), ([^:]+): (\S+)", line)
         if match:
-            items = [item.partition("=") for item in match.group(1).split(", ")]
-            if all(sep and re.fullmatch(r"\w+", name) for name, sep, _ in items):
-                figures.update({name: value for name, _, value in items})
-            else:
-                faults.append(line)
-            continue
-        match = re.match(r"^row (\w+), ([^:]+): (.*)$", line)
-        if match:
-            value = re.match(r"^(\S+)", match.group(3)).group(1)
-            rows[match.group(1)] = (match.group(2), value, match.group(3))
-    return figures, rows, faults
+            rows[match.group(1)] = (match.group(2), match.group(3))
+    return fault, rows
+
+
+def logged_figures(out, bench):
+    """Every 'name = number' line that the deck and its post script printed, in order.
+
+    signoff's own bench line stops after 30 figures, so the run folders are read instead.
+    """
+    figures = {}
+    for folder in sorted(glob.glob(os.path.join(ROOT, out, "spec", bench, "*"))):
+        for log in ("run.log", "post.log"):
+            path = os.path.join(folder, log)
+            if not os.path.exists(path):
+                continue
+            with open(path, errors="replace") as handle:
+                for line in handle:
+                    match = re.match(rf"^(\w+)\s*=\s*({NUMBER})(?:\s|$)", line)
+                    if match:
+                        figures.setdefault(match.group(1), []).append(match.group(2))
+    return figures
 
 
 # TABLES
 
+def print_table(header, lines):
+    widths = [max(len(str(cells[index])) for cells in [header] + lines) for index in range(len(header))]
+    for cells in [header] + lines:
+        text = [f"{cell:<{width}}" if index == 0 else f"{cell:>{width}}"
+                for index, (cell, width) in enumerate(zip(cells, widths))]
+        print("  ".join(text).rstrip())
+
+
 def print_figures(benches, corners, results):
     for bench in benches:
-        names = list(dict.fromkeys(name for corner in corners
-                                   for name in results[corner, bench][0]))
+        names = list(dict.fromkeys(name for corner in corners for name in results[corner, bench]["figures"]))
         if not names:
             continue
-        print(f"\n{bench}")
-        print(f"  {'figure':<22}" + "".join(f" {corner:>17}" for corner in corners))
-        for name in names:
-            cells = [results[corner, bench][0].get(name, "-") for corner in corners]
-            print(f"  {name:<22}" + "".join(f" {cell:>17}" for cell in cells))
+        print()
+        lines = [[name] + [" ".join(results[corner, bench]["figures"].get(name, ["-"])) for corner in corners]
+                 for name in names]
+        print_table([bench] + corners, lines)
 
 
 def print_rows(rows, corners, results):
-    print(f"\n{'row':<22} {'limit':<24}" + "".join(f" {corner:>17}" for corner in corners))
+    lines = []
     for row in rows:
-        limit = ", ".join(f"{word} {row[key]:g}" for word, key in (("min", "min"), ("max", "max")) if key in row)
-        cells = []
+        limit = ", ".join(f"{word} {row[word]:g}" for word in ("min", "max") if word in row)
+        cells = [row["name"], f"{limit} {row.get('unit', '')}".strip()]
         for corner in corners:
-            found = results[corner, bench_of(row)][1].get(row["name"])
+            found = results[corner, bench_of(row)]["rows"].get(row["name"])
             if found is None:
-                cells.append("no row line")
+                cells.append("no verdict")
+            elif found[0] == "not measured":
+                cells.append("not measured")
             else:
-                status, value, _ = found
-                cells.append("not measured" if status == "not measured" else f"{value} {status.split()[0]}")
-        print(f"{row['name']:<22} {limit + ' ' + row.get('unit', ''):<24}" + "".join(f" {cell:>17}" for cell in cells))
+                cells.append(f"{found[1]} {found[0].split()[0]}")
+        lines.append(cells)
+    print()
+    print_table(["row", "limit"] + corners, lines)
 
 
 def main(argv=None):
@@ -212,26 +236,29 @@ def main(argv=None):
     corners = RUNS[run]["corners"]
     benches = RUNS[run]["benches"]
     jobs = [(corner, bench) for bench in benches for corner in corners]
-    results, refusals, faults = {}, [], []
+    results, faults = {}, []
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        for corner, bench, result in pool.map(lambda job: simulate(path, run, *job), jobs):
-            figures, rows, broken = parse(bench, corner, result.stdout)
-            results[corner, bench] = (figures, rows)
-            faults += [f"{corner} {bench}: {line}" for line in broken]
-            if not figures and not broken:
+        for corner, bench, out, result in pool.map(lambda job: simulate(path, run, *job), jobs):
+            fault, rows = parse(bench, corner, result.stdout)
+            results[corner, bench] = {"figures": logged_figures(out, bench), "rows": rows}
+            if fault:
+                faults.append(f"{corner} {bench}: {fault}")
+            elif result.returncode and not rows and not results[corner, bench]["figures"]:
                 said = (result.stdout + result.stderr).strip() or f"exit {result.returncode}"
-                refusals.append(f"{corner} {bench}: signoff said: {said}")
+                faults.append(f"{corner} {bench}: signoff said: {said}")
 
     described = [f"{corner['name']} ({describe(corner)})" for corner in table["corner"]]
     print(f"{run}: " + "; ".join(described))
     print_figures(benches, corners, results)
     print_rows(table["spec"], corners, results)
-    for line in faults + refusals:
+    if faults:
+        print()
+    for line in faults:
         print(line)
 
-    missed = [found for (figures, rows) in results.values() for found in rows.values()
+    missed = [found for result in results.values() for found in result["rows"].values()
               if not found[0].startswith("met")]
-    return 1 if missed or faults or refusals else 0
+    return 1 if missed or faults else 0
 
 
 def describe(corner):
