@@ -380,6 +380,46 @@ def sequence(table, vdd, settle):
     return windows, at_ready, disables_on_skip(table, vdd)
 
 
+def supply_levels(time, supply, shortest, tolerance=1e-3):
+    """Spans of at least shortest in which the supply stays within tolerance of its first value there.
+
+    Each is (start, stop, level). Samples on a ramp begin spans too short to count.
+    """
+    levels = []
+    begin = 0
+    for index in range(1, len(time) + 1):
+        if index == len(time) or abs(supply[index] - supply[begin]) > tolerance:
+            if time[index - 1] - time[begin] >= shortest:
+                levels.append((time[begin], time[index - 1], supply[begin]))
+            begin = index
+    return levels
+
+
+def supply_step(table, vdd, settle):
+    """Mean output in each steady supply window, output extremes, and forward bias after each step.
+
+    A window is whole ripple periods from settle after its level is reached to the next step.
+    A step's forward bias is the worst of a main flying node over its well rail from the end of
+    the level before it to the end of the level after it.
+    """
+    time = column(table, "time")
+    vout = column(table, "vout")
+    levels = supply_levels(time, column(table, "vdd"), shortest=settle)
+    if len(levels) < 2:
+        raise MeasureError("the supply never steps between two steady levels")
+    windows = []
+    for start, stop, level in levels:
+        first, last, _, _ = ripple_window(
+            time, column(table, "clk"), column(table, "clkp"), CLOCK_LEVEL_SHARE * vdd, start + settle, stop)
+        windows.append((level, mean_between(time, vout, first, last)))
+    low, high = extremes_between(time, vout, time[0] + settle, time[-1])
+    steps = []
+    for (_, before_end, before), (_, after_end, after) in zip(levels, levels[1:]):
+        bias = worst_difference(table, drain_pairs(main_only=True), before_end, after_end)[0]
+        steps.append((before, after, bias))
+    return windows, {"vout_min": low, "vout_max": high}, steps
+
+
 # COMMAND LINE
 
 def environment_number(name):
@@ -399,7 +439,7 @@ def print_figures(figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of the whole-macro benches")
-    parser.add_argument("bench", choices=["steady", "startup", "sequence"])
+    parser.add_argument("bench", choices=["steady", "startup", "sequence", "supply_step"])
     parser.add_argument("--table", help="wrdata file (default: BENCH.dat in $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, help="supply (default: $SIGNOFF_VDD)")
     parser.add_argument("--iload", type=float, help="load in A (default: $SIGNOFF_ILOAD)")
@@ -417,6 +457,16 @@ def main(argv=None):
             print_figures(steady(table, vdd, iload, settle))
         elif options.bench == "startup":
             print_figures(startup(table, vdd, 2e-6 if options.settle is None else options.settle))
+        elif options.bench == "supply_step":
+            windows, extremes, steps = supply_step(
+                table, vdd, 2e-6 if options.settle is None else options.settle)
+            for level, value in windows:
+                print(f"window at {level:.3g} V")
+                print(f"vout_window = {value:.6g}")
+            print_figures(extremes)
+            for before, after, value in steps:
+                print(f"step from {before:.3g} to {after:.3g} V")
+                print(f"fwd_after_step = {value:.6g}")
         else:
             windows, at_ready, on_skip = sequence(
                 table, vdd, 2e-6 if options.settle is None else options.settle)

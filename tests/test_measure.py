@@ -276,3 +276,103 @@ def test_first_burst_is_left_out_of_the_steady_window():
     later = measure.ripple_window(table["time"], table["clk"], table["clkp"], 0.9, 1.05e-6, skip=1)
     assert later[0] == pytest.approx(whole[0] + BURST * PERIOD, abs=1e-10)
     assert later[2] == whole[2] - 1
+
+
+# SUPPLY STEP
+
+LOW, HIGH = 1.62, 1.98
+STEP_SETTLE = 1e-6
+
+
+def stepped_supply(t):
+    """1.62 V, a 0.2 us ramp at 4 us to 1.98 V, and a ramp back at 8.2 us."""
+    if t < 4e-6:
+        return LOW
+    if t < 4.2e-6:
+        return LOW + (HIGH - LOW) * (t - 4e-6) / 0.2e-6
+    if t < 8.2e-6:
+        return HIGH
+    if t < 8.4e-6:
+        return HIGH - (HIGH - LOW) * (t - 8.2e-6) / 0.2e-6
+    return LOW
+
+
+def supply_step_table(bumps=()):
+    """Output at 4.0, 4.1 and 3.9 V in the three levels, and flying nodes 1 V under their rails.
+
+    bumps holds (node, start, height over the rail), each 50 ns long.
+    """
+    table = steady_table(stop=12.4e-6, step=2e-9)
+    time = table["time"]
+    table["vdd"] = [stepped_supply(t) for t in time]
+    base = [4.0 if t < 4.1e-6 else 4.1 if t < 8.3e-6 else 3.9 for t in time]
+    table["vout"] = [level + (value - 4.0) for level, value in zip(base, table["vout"])]
+    table["vout"] = [3.7 if 0.5e-6 <= t < 0.52e-6 else value for t, value in zip(time, table["vout"])]
+    for stage in (1, 2):
+        for node in ("a", "b"):
+            table[f"s{stage}_{node}"] = [rail - 1.0 for rail in table[f"s{stage}_wr"]]
+    for node, start, height in bumps:
+        rail = table[f"{node[:2]}_wr"]
+        table[node] = [rail[index] + height if start <= t < start + 50e-9 else value
+                       for index, (t, value) in enumerate(zip(time, table[node]))]
+    return table
+
+
+def test_supply_levels_skip_the_ramps():
+    table = supply_step_table()
+    levels = measure.supply_levels(table["time"], table["vdd"], shortest=STEP_SETTLE)
+    assert [round(level, 3) for _, _, level in levels] == [LOW, HIGH, LOW]
+    assert levels[0][1] == pytest.approx(4e-6, abs=3e-9)
+    assert levels[1][0] == pytest.approx(4.2e-6, abs=3e-9)
+    assert levels[2][0] == pytest.approx(8.4e-6, abs=3e-9)
+
+
+def test_supply_step_known_windows():
+    windows, extremes, steps = measure.supply_step(
+        supply_step_table(bumps=[("s1_a", 2e-6, 0.9), ("s1_a", 5e-6, 0.7), ("s2_b", 9e-6, 0.3)]),
+        VDD, STEP_SETTLE)
+    assert [round(level, 3) for level, _ in windows] == [LOW, HIGH, LOW]
+    assert [value for _, value in windows] == pytest.approx([4.0, 4.1, 3.9], abs=2e-4)
+    assert extremes["vout_min"] == pytest.approx(3.87, abs=1e-3)
+    assert extremes["vout_max"] == pytest.approx(4.13, abs=1e-3)
+    assert [(round(before, 3), round(after, 3)) for before, after, _ in steps] == [(LOW, HIGH), (HIGH, LOW)]
+    assert [value for _, _, value in steps] == pytest.approx([0.7, 0.3], abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [("s1_b", "s2_a"), ("s2_a", "s1_b")])
+def test_forward_bias_after_a_step_takes_the_worst_in_either_order(first, second):
+    table = supply_step_table(bumps=[(first, 5e-6, 0.7), (second, 6e-6, 0.4)])
+    _, _, steps = measure.supply_step(table, VDD, STEP_SETTLE)
+    assert steps[0][2] == pytest.approx(0.7, abs=1e-9)
+    assert steps[1][2] == pytest.approx(-1.0, abs=1e-9)
+
+
+def test_supply_that_never_steps_fails():
+    table = supply_step_table()
+    table["vdd"] = [LOW] * len(table["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.supply_step(table, VDD, STEP_SETTLE)
+
+
+def test_supply_step_without_supply_column_fails():
+    table = supply_step_table()
+    del table["vdd"]
+    with pytest.raises(measure.MeasureError):
+        measure.supply_step(table, VDD, STEP_SETTLE)
+
+
+def test_supply_step_command_line(tmp_path):
+    path = tmp_path / "supply_step.dat"
+    write_table(path, supply_step_table(bumps=[("s1_a", 5e-6, 0.7)]))
+    script = os.path.join(ROOT, "scripts", "measure.py")
+    good = subprocess.run([sys.executable, script, "supply_step", "--table", str(path), "--vdd", "1.62",
+                           "--settle", "1e-6"], capture_output=True, text=True)
+    assert good.returncode == 0, good.stderr
+    assert good.stdout.count("vout_window = ") == 3
+    assert good.stdout.count("fwd_after_step = ") == 2
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    bad = subprocess.run([sys.executable, script, "supply_step", "--table", str(path), "--vdd", "1.62",
+                          "--settle", "1e-6"], capture_output=True, text=True)
+    assert bad.returncode != 0 and "not numeric" in bad.stderr
