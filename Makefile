@@ -1,7 +1,7 @@
 BUILD := build
 KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all test signoff dr3 reversion-corners clean
+.PHONY: all test signoff dr3 reversion-corners idle-share clean
 
 all: $(BUILD)/pulse_skip.spice
 
@@ -29,6 +29,10 @@ dr3: all
 # The reversion bench at ff_hot and at ff, -40 C, 1.98 V, outside CI.
 reversion-corners: all
 	signoff sim benches/reversion_corners.toml reversion
+
+# Each block's share of the no-load supply current at tt and ff_hot, outside CI.
+idle-share: all
+	python3 scripts/idle_share.py
 
 clean:
 	rm -f $(BUILD)/pulse_skip.*
