@@ -1,7 +1,7 @@
 BUILD := build
 KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all test signoff reversion-corners crossings clean
+.PHONY: all test signoff reversion-corners crossings idle-share clean
 
 all: $(BUILD)/pulse_skip.spice
 
@@ -28,6 +28,10 @@ reversion-corners: all
 
 crossings: all
 	python3 scripts/corner_runs.py crossings
+
+# Each block's share of the no-load supply current at tt and ff_hot, outside CI.
+idle-share: all
+	python3 scripts/idle_share.py
 
 clean:
 	rm -f $(BUILD)/pulse_skip.*
