@@ -71,8 +71,11 @@ Cheld vheld 0 4n
 .ic v(xheld.xcore.f2a)={midh} v(xheld.xcore.f2b)={outh} v(xheld.xcore.g2a)={midh+vdd} v(xheld.xcore.g2b)={midh}
 .ic v(xheld.xcore.wr1)={1.9*vdd} v(xheld.xcore.wr2)={midh+0.9*vdd}
 
-* Gear integration, because trapezoidal ringing on the supply probes flips sign every step.
-.option method=gear
+* Gear integration, because trapezoidal ringing on the supply probes flips sign every step. More
+* iterations and gmin steps keep the operating point from falling back to a transient one, which
+* drops the presets.
+.csparam preset = {outh}
+.option method=gear itl1=1000 gminsteps=50
 
 .control
 save vout0 vout1 vout5 vheld i(vcore5) i(vdrive5)
@@ -96,7 +99,14 @@ echo "rout_kohm = $&rout_kohm"
 echo "qin_pc = $&qin_pc"
 echo "qdrive_pc = $&qdrive_pc"
 echo "vout_5ua = $&vout_full"
-echo "cycle_lift_mv = $&cycle_lift_mv"
+meas tran vheld_zero find v(vheld) at=0
+let preset_error = abs(vheld_zero - preset)
+echo "preset_error_v = $&preset_error"
+if preset_error < 0.1
+  echo "cycle_lift_mv = $&cycle_lift_mv"
+else
+  echo "the presets did not hold, so cycle_lift_mv is not given"
+end
 .endc
 
 .end

@@ -57,14 +57,18 @@ Iload vout 0 {iload}
 .ic v(xcore.f2a)={mid5} v(xcore.f2b)={out5} v(xcore.g2a)={mid5+vdd} v(xcore.g2b)={mid5}
 .ic v(xcore.wr1)={1.9*vdd} v(xcore.wr2)={mid5+0.9*vdd}
 
+.csparam preset = {out5}
+
 * Gear integration, because trapezoidal ringing on the 0 V probes flips sign every step and
-* would be counted as reverse charge.
-.option method=gear
+* would be counted as reverse charge. With the wells on their rails the operating point can fail
+* every stepping method, and ngspice then falls back to a transient one that drops the presets,
+* so it gets more iterations and gmin steps.
+.option method=gear itl1=1000 gminsteps=50
 
 .control
 save i(vs1ina) i(vs1inb) i(vs1outa) i(vs1outb) i(vs2ina) i(vs2inb) i(vs2outa) i(vs2outb)
 + i(vw1a) i(vw1b) i(vw2a) i(vw2b)
-+ i(vt1in) i(vt1out) i(vt2in) i(vt2out)
++ i(vt1in) i(vt1out) i(vt2in) i(vt2out) v(vout)
 tran 0.1n 5u 0 0.2n
 
 * SHARES OVER 20 WHOLE CYCLES
@@ -117,7 +121,17 @@ foreach name t1in t1out t2in t2out
   end
 end
 
-echo "reverse_pct = $&worst"
+* PRESETS
+* A run that lost its presets measures a start-up, not a steady state, so it prints no figure
+* for the row and fails.
+meas tran vout_start find v(vout) at=0
+let preset_error = abs(vout_start - preset)
+echo "preset_error_v = $&preset_error"
+if preset_error < 0.1
+  echo "reverse_pct = $&worst"
+else
+  echo "the presets did not hold, so reverse_pct is not given"
+end
 echo "reverse_terminal_pct = $&worst_terminal"
 echo "reverse_well_pct = $&worst_well"
 echo "worst switch: $worst_name"

@@ -262,12 +262,23 @@ def substrate(table, iload, start, stop):
 CLOCK_LEVEL_SHARE = 0.5
 
 
+PRESET_VOUT = 4.0  # the steady and supply-step benches start VOUT here
+
+
+def check_preset(table):
+    """A run whose operating point fell back to a transient one has lost its presets."""
+    start = column(table, "vout")[0]
+    if abs(start - PRESET_VOUT) > 0.1:
+        raise MeasureError(f"VOUT starts at {start:.3g} V, not at its {PRESET_VOUT} V preset")
+
+
 def steady(table, vdd, iload, settle):
     """Figures over whole ripple periods from the second burst after settle.
 
     The first burst is left out because it starts from the preset levels, not from the
     previous burst.
     """
+    check_preset(table)
     time = column(table, "time")
     level = CLOCK_LEVEL_SHARE * vdd
     start, stop, periods, regulating = ripple_window(
@@ -451,6 +462,7 @@ def supply_step(table, vdd, settle):
     A step's forward bias is the worst of a main flying node over its well rail from the end of
     the level before it to the end of the level after it.
     """
+    check_preset(table)
     time = column(table, "time")
     vout = column(table, "vout")
     levels = supply_levels(time, column(table, "vdd"), shortest=settle)

@@ -312,6 +312,13 @@ def test_no_reference_stopped_clock_fails():
         measure.no_reference(table, VDD)
 
 
+def test_lost_presets_fail():
+    table = steady_table()
+    table["vout"][0] = 0.03
+    with pytest.raises(measure.MeasureError):
+        measure.steady(table, VDD, 2e-6, settle=1e-6)
+
+
 def test_too_short_a_run_fails():
     with pytest.raises(measure.MeasureError):
         measure.steady(steady_table(stop=0.6e-6), VDD, 0.0, settle=0.1e-6)
