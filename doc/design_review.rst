@@ -5,8 +5,9 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
 the plan and worked failing cases through it by hand. A second reading of the plan and the
 requirements added case R2.1. Each row below names the failing case, its severity, what was done,
 and the bench, row or run that covers it. Figures are from the schematic with estimated wire
-loads. A run named "sign-off" is the `signoff run signoff/agrafe_pump.toml` of CI; a run named
-"signoff sim" is one bench at one corner, as given.
+loads and, from R3.1 on, with the parasitic bipolars in every bench. A run named "sign-off" is the
+`signoff run signoff/agrafe_pump.toml` of the CI run of commit 0cfb1cf on 2026-12-23 unless another
+commit is named; a run named "signoff sim" is one bench at one corner, as given.
 
 .. list-table::
    :header-rows: 1
@@ -35,27 +36,25 @@ loads. A run named "sign-off" is the `signoff run signoff/agrafe_pump.toml` of C
        the previous phase at its rail.
      - Project rows clock_prev_low, clock_prev_high, clock_sequence_rise and
        clock_sequence_fall (clock_gen bench) at every corner in the sign-off run. `make
-       reversion-corners` on commit 3c93bcf ran the reversion bench once at ff_hot (1.29%,
-       s1outb) and at ff, -40 C, 1.98 V (1.34%, s1outa).
+       reversion-corners` on commit 0cfb1cf ran the reversion bench at tt (0.62%), ff_hot
+       (no figure, since the operating point drops the presets there and the bench refuses to report; listed in signoff/pending) and ff, -40 C, 1.98 V (0.76%).
    * - DR3
      - A deep n-well tied to the stage output forms an n+ / p-well / deep n-well transistor
        that returns charge from the output, unseen by the MOSFET models.
      - serious
-     - Each stage's deep n-well and p-well are tied to its input, and the PMOS n-well to its
-       output.
-     - The steady bench prints fwd_pdrain_nwell and fwd_pwell_flying at every corner of the
-       sign-off run. `make dr3` runs the steady bench at tt and ff_hot, 0 and 5 uA, with and
-       without an npn_05v5 at each flying-node diffusion; its results are in the table below.
-       The PMOS drains still rise 0.5 to 1.05 V above their n-well between the lift of a
-       flying node and the turn-on of its output switch (CI run of commit 2a19a69), which
-       the plan accepts as short.
+     - Each stage's deep n-well and p-well are tied to its input. pump_core places the kit's
+       npn_05v5 at every NMOS drain, collector on the deep n-well, in every bench (R3.1).
+     - Every row of the sign-off run carries the npn. The steady bench prints fwd_pwell_flying:
+       a flying node drops up to 0.76 V below its p-well between the fall of its phase and
+       the rise of its boosted gate, and the npn recharges it from the stage input, which is
+       where that charge comes from anyway.
    * - DR4
      - A stale comparator decision after a disable lets READY rise before the output is back in
        regulation, or with VREF missing.
      - serious
      - pulse_skip keeps the pump gate shut until the first evaluation after the synchroniser
        releases, and sets READY only on an edge blocked by a fresh decision after an edge has
-       passed.
+       passed. Since R3.5 it also clears the comparator's SR latch until that evaluation.
      - Project row ready_level (sequence.vout_at_ready, at least 3.8 V) at tt in the sign-off
        run, after a 2 us and a 10 us disable at 5 uA. The RTL test tests/test_pulse_skip.py
        holds BELOW high through a disable and runs 20 us with BELOW low. The logic bench
@@ -98,47 +97,123 @@ loads. A run named "sign-off" is the `signoff run signoff/agrafe_pump.toml` of C
        capacitance on the 80 fF boost nodes could cost gate drive at ss_cold unseen, and a
        layout fault has no LVS to catch it.
      - serious
-     - Not built yet. When pump_stage and gate_boost are drawn, they get a configuration of
-       kind analog (DRC, LVS, extraction), and their extracted netlists replace the schematics
-       in the steady bench for vout_mean, ripple and efficiency at every corner.
+     - Not built yet. When pump_stage, gate_boost, pgate_boost and well_boost are drawn, they get
+       configurations of kind analog (DRC, LVS, extraction), and their extracted netlists
+       replace the schematics in every bench at every corner.
      - Listed in signoff/pending until the layout exists.
 
-DR3 parasitic bipolar run
--------------------------
+   * - R3.1
+     - The output PMOS drain junctions carried much of the delivered charge. With the n-well on
+       the output each lifted node clamped 0.8 to 1.15 V above it, and with the kit's vertical
+       PNP at each drain 2.1 uA, 43% of the load, went into the substrate at ff_hot.
+     - serious
+     - pump_core places pnp_05v5 at every PMOS drain and npn_05v5 at every NMOS drain, so every
+       bench carries them. Each stage's PMOS sit on a well rail from its own doubler
+       (well_boost), their gates are driven from a second doubler referenced to the stage output
+       (pgate_boost, phases RA and RB), and V1 has a 2 pF reservoir.
+     - Every binding row at every corner of the sign-off run, mismatch included. The steady
+       bench prints substrate_pct (at most 0.22% of the delivered current), fwd_pdrain_nwell
+       (at most 0.14 V) and fwd_first_lift at every corner and load.
+   * - R3.2
+     - ff leakage at 105 C, mostly in clock_gen, took 6 points of efficiency at ff_hot.
+     - serious for margin
+     - The inverter and buffer PMOS of clock_gen are hvt, and the lvt PMOS of its high finish
+       detectors are 0.5 um long. clock_gen at rest fell from 5.05 to 0.35 uA at ff, 105 C.
+     - `make idle-share` on commit 0cfb1cf (table in the README); row efficiency at ff_hot
+       (46.6% in the sign-off run).
+   * - R3.3
+     - The separate npn run came from an older circuit and had no PNP.
+     - minor
+     - The npn and pnp are in every bench, so `make dr3` and its script are gone.
+     - The sign-off run.
+   * - R3.4
+     - The reversion corner run copied the main configuration.
+     - minor
+     - scripts/corner_runs.py derives its configuration from signoff/agrafe_pump.toml, keeping
+       the cells, the simulator options and the benches as they are there.
+     - `make reversion-corners` and `make crossings` on commit 0cfb1cf (README).
+   * - R3.5
+     - With VREF at 0 V the StrongARM never resolved, the SR latch kept BELOW high from power-up
+       and the first unresolved evaluation counted as fresh, so the pump ran 15 cycles at tt and
+       READY rose with VOUT near 1.7 V.
+     - serious
+     - pulse_skip drives CLEAR, the inverse of the fresh-decision flag, to the comparator, whose
+       SR latch is an AOI21 on which CLEAR holds BELOW low even against a decision held on its
+       set input.
+     - Project rows no_reference_edges and no_reference_ready (VREF at 0 V, 5 uA, at most 0 each)
+       at every corner of the sign-off run. Before the fix the same bench gave 15, 29 and 7 pump
+       edges and one READY rise at tt, ss_cold and ff_hot. The logic tests cover unresolved
+       evaluations, with and without a held decision.
+   * - R3.6
+     - With the well at or above the source, start-up at ss_cold would miss 12 us with the PMOS
+       gate on the stage input.
+     - serious
+     - pgate_boost drives each PMOS gate to about 0.94 VDD below the stage output.
+     - Row startup_time at ss_cold (5.71 us in the sign-off run); the start-up bench prints
+       pgate_depth, gate_boost and well_rail for each stage.
+   * - R3.7 to R3.10
+     - A well held on a capacitor and charged through the junctions ends above the peak after
+       start-up and after a supply step down, and follows the output down in a long disable.
+     - serious (R3.7, R3.8), minor (R3.9, R3.10)
+     - Not built. The well rails come from their own doublers, which follow the peak both ways.
+     - Rows startup_time and regulation at every corner, function_typical and ready_level at tt,
+       and the project row supply_step_vout at ss_cold (1.62 to 1.98 V and back at 5 uA).
+   * - R3.11
+     - With the n-well on the output the drain junction clamps every lift, whatever the gate does.
+     - serious
+     - Each stage's n-well is on its well rail.
+     - fwd_pdrain_nwell and substrate_pct of the steady bench at every corner and load.
+   * - R3.12
+     - Without a capacitor of its own V1 dips while stage 2 draws from it, and the stage-1 drains
+       rise above their well.
+     - serious
+     - A 2 pF MIM reservoir on V1, and stage 1 on its own well rail.
+     - As R3.11, for the stage-1 nodes.
+   * - R3.13
+     - A gate-boost capacitor of 71 fF against 20 fF of load gains almost nothing.
+     - serious
+     - The pgate_boost and well_boost capacitors are 100 fF, seven to eight times their nodes.
+     - pgate_depth and well_rail of the start-up bench at every corner.
+   * - R3.14
+     - The phase table described the old PMOS gates, so a boosted MPA would conduct while A
+       falls.
+     - serious (as written)
+     - RA is the complement of QB and RB of QA, one buffer later, and PA falls only once a finish
+       detector sees RA high (PB once RB is high). Stage 2 exchanges RA and RB.
+     - Row reverse_charge at tt; project row clock_prev_high, which includes the RA and RB levels
+       when PA and PB start to fall, at every corner.
+   * - R3.15
+     - A substrate share of the load is undefined at no load.
+     - minor
+     - substrate_pct is a share of the current delivered to the output, the load plus the divider
+       current read through the top divider unit.
+     - The steady bench at 0 and 5 uA.
+   * - R3.16
+     - Two more doublers cost switching energy.
+     - minor
+     - Their capacitors are sized to their node loads.
+     - Rows efficiency (every corner) and efficiency_stretch (tt) in the sign-off run.
+   * - R3.17
+     - A bleed on the well rail would empty it during a long skip.
+     - serious
+     - No bleed. The well_boost PMOS conduct both ways.
+     - fwd_first_lift of the steady bench at no load, every corner.
+   * - R3.18
+     - Cross-coupled NMOS in well_boost conduct from a lifted node to the input while PA and PB
+       are both high.
+     - serious
+     - The well_boost NMOS gates take the boosted gates GA and GB.
+     - reverse_well_pct of the reversion bench, and fwd_pdrain_nwell.
+   * - R3.19
+     - The reversion bench would miss the new phases.
+     - minor
+     - The bench carries every auxiliary doubler, the reservoir and the bipolars, and probes the
+       well_boost NMOS. Their reverse charge is printed against the forward charge of the main
+       input switch on the same side (reverse_well_pct), because they pass almost no net charge.
+     - reverse_well_pct (1.26% at tt in the sign-off run).
+   * - R3.20
+     - A supply step during a skip lifts one node above its rail once.
+     - minor
+     - Accepted.
+     - fwd_after_step of the supply-step bench at ss_cold (0.37 V in the sign-off run).
 
-`make dr3` on 2026-12-23, steady bench, schematic, no mismatch. It ran on the work tree of
-commit 29aa863 with reltol=1e-4 added to the simulator options, before CLK was buffered into
-pulse_skip, and has not been run again on the present circuit. The npn_05v5 device (1 x 1 um
-emitter) stands for the 3 x 0.6 um drain of each input switch, with its collector on the deep
-n-well and its base on the p-well. With the parasitic device the output and the supply current
-move by no more than the spread between runs of a different burst pattern (at most 1.3% of the
-supply current), so no return of charge from the outputs shows at this resolution.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Load
-     - vout_mean (V) plain / with npn
-     - supply_current (uA) plain / with npn
-     - efficiency_pct plain / with npn
-   * - tt
-     - 0 uA
-     - 4.016 / 4.016
-     - 3.00 / 3.01
-     - n/a
-   * - tt
-     - 5 uA
-     - 3.995 / 3.995
-     - 19.77 / 19.51
-     - 56.1 / 56.9
-   * - ff_hot
-     - 0 uA
-     - 4.035 / 4.035
-     - 8.33 / 8.34
-     - n/a
-   * - ff_hot
-     - 5 uA
-     - 4.016 / 4.015
-     - 24.74 / 24.75
-     - 41.0 / 41.0

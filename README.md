@@ -2,13 +2,15 @@
 
 agrafe-pump is a regulated 4.0 V charge pump hard macro on SKY130. It runs from the 1.8 V core supply (1.62 to 1.98 V, -40 to 105 C) and delivers up to 5 uA into 40 pF, for microamp bias rails above the supply. Two cross-coupled stages in series give an open-circuit output of three times the supply. A plain cross-coupled doubler loses charge backwards through its switches at every clock edge. Here the NMOS switch gates are driven by a small auxiliary cross-coupled doubler in each stage, and a clock driver orders the edges so that every switch is off before its flying node moves, which removes that reversion loss. A clocked comparator watches the divided output, and pulse-skip logic passes a pump cycle only when the output is below its target.
 
+Each lifted flying node overshoots its stage output by 0.6 to 0.9 V before its PMOS can pass the charge, so the PMOS n-well cannot sit on the output, where the drain junction and its vertical PNP would send much of the delivered charge into the substrate. Each stage therefore puts its PMOS in a well rail held at the peak of the flying nodes by a small doubler of its own (well_boost), drives the PMOS gates from a second doubler referenced to the stage output (pgate_boost, phases RA and RB), and V1 has a 2 pF reservoir. The kit's vertical PNP and NPN sit at every drain of the pump in every bench.
+
 ```
             VDD ──┬─────────────┐
                   │       ┌─────┴──────┐ V1  ┌────────────┐
                   │       │ pump_stage ├─────┤ pump_stage ├──┬── VOUT
-                  │       │ gate_boost │     │ gate_boost │  │
+                  │       │ + boosts   │     │ + boosts   │  │
                   │       └──▲──────▲──┘     └──▲──────▲──┘  │
-                  │   PA PB  │      │ QA QB     │      │     │
+                  │ PA PB QA QB RA RB          │      │     │
  CLK ──┬─► pulse_skip ─CLKP─► clock_gen ────────┴──────┘     │
  EN ───┼─►    │  ▲   └─► READY                            divider
        │      │  │ BELOW                                     │ FB
@@ -16,7 +18,7 @@ agrafe-pump is a regulated 4.0 V charge pump hard macro on SKY130. It runs from 
  VREF ─┴─────────────────────────► (INN)
 ```
 
-On each rising edge of CLKP the clock driver takes QB low, then PB high, then PA low, then QA high, each edge starting only when the previous phase has reached its rail. The falling edge runs the mirror sequence. With CLKP low the stages rest with PA and QB high, which draws no current.
+On each rising edge of CLKP the clock driver takes QB low and RA high, then PB high, then PA low once RA is high, then QA high and RB low, each edge starting only when the previous phase has reached its rail. RA is the complement of QB and RB of QA. The falling edge runs the mirror sequence, and stage 2 takes every pair of phases exchanged. With CLKP low the stages rest with PA and QB high and RA low, which draws no current.
 
 ## Ports
 
@@ -34,23 +36,64 @@ EN must be held low while VDD ramps and until VREF is valid. The macro has no po
 
 ## Results
 
-Every figure below comes from the CI run of commit 2a19a69 on 2026-12-23 (`signoff run signoff/agrafe_pump.toml`), simulated on the schematic with estimated wire loads, not on an extracted layout. Mean output is the 3-sigma span of 10 mismatch samples; the other figures are nominal.
+Every figure in this section comes from the CI run of commit 0cfb1cf on 2026-12-23 (`signoff run signoff/agrafe_pump.toml` on a clean clone), simulated on the schematic with estimated wire loads and with the kit's vertical PNP and NPN at every drain of the pump, not on an extracted layout. Mean output is the 3-sigma span of 10 mismatch samples; the other figures are nominal.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Mean VOUT at 0 uA, 3 sigma (V) | 3.8 to 4.2 | 3.949 to 4.073 | 3.927 to 4.056 | 3.968 to 4.085 |
-| Mean VOUT at 5 uA, 3 sigma (V) | 3.8 to 4.2 | 3.921 to 4.052 | 3.909 to 4.036 | 3.945 to 4.067 |
-| Ripple at 0, 2.5 and 5 uA (mV) | at most 150 | 66, 72, 71 | 35, 38, 55 | 112, 99, 93 |
-| Efficiency at 5 uA (%) | at least 35 (50 stretch at tt) | 57.9 | 62.0 | 41.7 |
-| No-load supply current (uA) | at most 6 at tt | 3.29 | | |
-| Start-up, EN to first skipped cycle at 5 uA (us) | at most 12 | 5.11 | 9.31 | 3.21 |
-| VOUT settled after start-up at 5 uA (V) | 3.8 to 4.2 | 4.001 | 3.986 | 4.020 |
-| Reverse charge, worst switch (%) | at most 2 at tt | 1.07 | | |
+| Mean VOUT at 0 uA, 3 sigma (V) | 3.8 to 4.2 | 3.955 to 4.089 | 3.929 to 4.077 | 3.974 to 4.102 |
+| Mean VOUT at 5 uA, 3 sigma (V) | 3.8 to 4.2 | 3.927 to 4.067 | 3.901 to 4.067 | 3.957 to 4.082 |
+| Ripple at 0, 2.5 and 5 uA (mV) | at most 150 | 72, 66, 73 | 41, 40, 57 | 101, 100, 100 |
+| Efficiency at 5 uA (%) | at least 35 (50 stretch at tt) | 55.7 | 58.0 | 46.6 |
+| No-load supply current (uA) | at most 6 at tt | 3.27 | 2.85 | 4.72 |
+| Start-up, EN to first skipped cycle at 5 uA (us) | at most 12 | 3.61 | 5.71 | 2.61 |
+| VOUT settled after start-up at 5 uA (V) | 3.8 to 4.2 | 4.004 | 3.986 | 4.024 |
+| Reverse charge, worst main switch (%) | at most 2 at tt | 0.62 | | |
 | Divider current at 4.2 V (uA) | at most 0.5 | 0.336 | 0.292 | 0.396 |
-| Sequence windows, mean VOUT (V) | 3.8 to 4.2 at tt | 3.998 to 4.019 | | |
-| VOUT when READY rises (V) | at least 3.8 at tt | 4.002 to 4.051 | | |
+| Sequence windows, mean VOUT (V) | 3.8 to 4.2 at tt | 3.999 to 4.019 | | |
+| VOUT when READY rises (V) | at least 3.8 at tt | 4.000 to 4.020 | | |
+| Pump edges and READY rises with VREF at 0 V | none | 0, 0 | 0, 0 | 0, 0 |
+| Mean VOUT at 1.62, 1.98 and 1.62 V, 5 uA (V) | 3.8 to 4.2 at ss_cold | | 3.984, 4.007, 3.989 | |
 
-The model, the logic bench, the flow and the layout are not built yet, so those rows are open in `signoff/pending`. The reversion bench gave 1.29% at ff_hot and 1.34% at ff, -40 C, 1.98 V (`make reversion-corners` on commit 3c93bcf, 2026-12-23). In the steady runs of the same CI run the largest gate voltage on a g5v0d10v5 device was 3.10 V, the largest drain-source voltage 2.59 V, and the largest voltage across a MIM capacitor 4.0 V. A PMOS drain rose up to 1.05 V above its n-well for the short time between the lift of a flying node and the turn-on of its output switch.
+The no-load supply current at ss_cold and ff_hot is printed, not judged. The model, the logic bench, the flow and the layout are not built yet, so those rows and items are open in `signoff/pending`.
+
+The parasitic bipolars take almost nothing. The PNP substrate current stays within 0.22% of the current delivered to the output (load and divider) at every corner and load, and its mean is at the resolution of the measurement, set by the displacement current of the collector junctions. A PMOS drain rises at most 0.14 V above its well rail (ss_cold), also at the first lift after a full no-load skip, and at most 0.37 V once, at the first lift after the supply steps from 1.62 to 1.98 V. From READY on the start-up bench shows the drains at most 0.14 V above their rails. A flying node drops up to 0.76 V below its p-well between the fall of its phase and the rise of its boosted gate, and the NPN then recharges it from the stage input, where that charge comes from anyway. At the end of start-up the well rails stand 1.44 V (ss_cold) to 1.83 V (ff_hot) above their stage inputs, the boosted NMOS gates 1.33 to 1.88 V above them, and the PMOS gates reach 1.52 to 1.90 V below their stage outputs.
+
+In the loaded steady runs the largest gate voltage on a g5v0d10v5 device was 2.73 V, the largest drain-source voltage 2.15 V, and the largest voltage across a MIM capacitor 3.15 V. The no-load runs show up to 3.91 V of gate voltage and 4.59 V across a well_boost capacitor before their first burst, where the doubler nodes still sit at the operating point's levels, which no capacitor pins. The start-up bench's operating point, with EN low, converged only through ngspice's transient fallback, which signoff notes.
+
+The sign-off took 3128 s on 8 cores in that run, with other simulations sharing the machine, over the 30 minutes aimed at. The 69 steady runs took 18,236 CPU seconds, the sequence run 833 s and the supply-step run 448 s.
+
+### Supply current by block
+
+No-load supply current of each block over whole ripple periods, from `make idle-share` on commit 0cfb1cf (schematic with the parasitic bipolars). The blocks add up to the whole macro's supply current in the same run. The clock driver drew 5.96 uA at ff_hot before its resting PMOS were made hvt and its detector PMOS longer (review case R3.2).
+
+| Block | tt (uA) | ff_hot (uA) |
+|---|---:|---:|
+| pump core | 0.258 | 0.384 |
+| clock_gen | 0.741 | 1.249 |
+| comparator | 0.918 | 1.166 |
+| pulse_skip | 1.362 | 1.916 |
+| whole macro | 3.279 | 4.715 |
+
+### Crossings
+
+Each block's shortest bench at the crossings of the ranges, from `make crossings` on commit 0cfb1cf. The start-up bench stands for pulse_skip and the loop. Every row is met at every crossing.
+
+| Row | Limit | ss, 105 C, 1.62 V | ff, -40 C, 1.98 V | sf, 27 C, 1.8 V | fs, 27 C, 1.8 V | ss, -40 C, 1.62 V, MIM high, res low | ff, 105 C, 1.98 V, MIM low, res high |
+|---|---|---|---|---|---|---|---|
+| startup_time (us) | at most 12 | 5.71 | 2.71 | 3.61 | 3.61 | 4.61 | 3.21 |
+| regulation (V) | 3.8 to 4.2 | 3.984 | 4.024 | 4.001 | 4.004 | 3.995 | 4.001 |
+| divider_current (uA) | at most 0.5 | 0.292 | 0.396 | 0.336 | 0.336 | 0.396 | 0.292 |
+| clock_prev_low (%) | at most 10 | 0.34 | 0.52 | 0.34 | 0.36 | 0.31 | 2.14 |
+| clock_prev_high (%) | at least 90 | 99.70 | 99.70 | 99.74 | 99.69 | 99.66 | 99.74 |
+| clock_sequence_rise (ns) | at most 14 | 7.49 | 3.00 | 4.67 | 4.60 | 7.43 | 3.63 |
+| clock_sequence_fall (ns) | at most 14 | 7.57 | 3.06 | 4.74 | 4.66 | 7.52 | 3.67 |
+| comparator_offset (mV) | -10 to 10 | -2.79 | -1.81 | -2.47 | -2.14 | -1.81 | -3.12 |
+
+The divider current follows only the resistor corner, because ngspice drops the temperature coefficient of res_xhigh_po.
+
+### Reversion at other corners
+
+`make reversion-corners` on commit 0cfb1cf gave 0.62% at tt and 0.76% at ff, -40 C, 1.98 V, with the well-rail NMOS at 1.26% and 1.42% of the main forward charge. At ff_hot the operating point of the bench fails every stepping method and falls back to a transient one, which drops the presets, so the bench refuses to give a figure there. More iterations, gmin steps, a 1 TOhm shunt on every node and a start from the initial conditions alone were tried and did not help. The item stays open in `signoff/pending`.
 
 ## Use
 
@@ -62,6 +105,12 @@ The tests:
 
     make test
 
+Runs outside CI, whose results are recorded below:
+
+    make reversion-corners   # the reversion bench at tt, ff_hot and ff, -40 C, 1.98 V
+    make crossings           # each block's shortest bench at the crossings of the ranges
+    make idle-share          # each block's share of the no-load supply current at tt and ff_hot
+
 The project needs `signoff`, the sign-off tool installed on this kind of machine, besides ngspice, Yosys, Icarus Verilog and the sky130A PDK under `$PDK_ROOT`. `signoff run signoff/agrafe_pump.toml` runs every bench at the typical, slow-cold and fast-hot corners, with mismatch where the specification asks for it, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. `.ci/run` builds everything, runs the tests and the sign-off, and prints the time of each bench.
 
 ## Layout of the repository
@@ -70,7 +119,7 @@ The project needs `signoff`, the sign-off tool installed on this kind of machine
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the levels above (pump_core, agrafe_pump) |
 | rtl/ | pulse_skip in SystemVerilog |
-| scripts/ | synthesis, the netlist converter, the measurement of the whole-macro benches |
+| scripts/ | synthesis, the netlist converter, the measurement of the whole-macro benches, the corner and supply-share runs |
 | benches/ | ngspice decks |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tests, their inputs (cases/) and the planted faults (faults/) |

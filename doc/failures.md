@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the first cut of the macro was built, with its cause and the fix.
+Each entry is a failure met while the macro was built, with its cause and the fix.
 
 ## Divider tap lagged the output during start-up
 
@@ -49,3 +49,19 @@ With L=4 pull-ups in the finish detectors the four-edge sequence took 13.4 ns at
 ## Ripple inflated by the first burst
 
 At ff_hot with no load the first burst after the presets lifted the output by 147 mV, because V1 was preset 0.14 V above its regulated level, and the ripple read 154 mV. The steady window now starts at the second burst, and V1 is preset near its regulated level.
+
+## Pump ran with VREF missing
+
+With VREF at 0 V the StrongARM never resolved, so the SR latch kept the state it powered up in, BELOW high, and the first unresolved evaluation still counted as a fresh decision. The pump ran 15 cycles at tt and READY rose with VOUT near 1.7 V. pulse_skip now drives CLEAR until the first evaluation after the synchroniser releases, and the SR latch is an AOI21 on which CLEAR holds BELOW low even against a decision held on its set input, so an evaluation that does not resolve leaves the pump stopped. A CLEAR released with the synchroniser was not enough: a "below" decision held through a disable then set BELOW at re-enable with VREF missing.
+
+## Efficiency at ff_hot fell to 37.8% with the well rails and gate doublers
+
+With the parasitic bipolars, the well rails, the PMOS gate doublers and the RA and RB buffers in place, the efficiency at ff_hot and 5 uA fell from 41.7% to 37.8%, 2.8 points above the limit, while the PNPs took almost nothing. Most of the supply current at ff_hot was leakage of clock_gen (5.96 uA of 9.42 uA at no load): its standard PMOS of L=0.15 that rest off leaked about 100 nA/um at 105 C, and the lvt PMOS of its high finish detectors 2.4 uA. The inverter and buffer PMOS are now hvt and the detector PMOS 0.5 um long, which brought the no-load current at ff_hot to 4.7 uA and the efficiency to 46.6%. The detector trip points moved down by 5 to 7% of VDD, which the clock rows do not notice.
+
+## Reversion bench measured a start-up after the clock driver change
+
+After the clock_gen leakage change the operating point of the reversion bench failed every stepping method at tt, and ngspice fell back to a transient operating point that drops the presets. VOUT started at 0.03 V instead of 5.1 V, and the bench reported 0.09% on a start-up with about 4.5 times the forward charge, which passed. The bench now gives the operating point more iterations and gmin steps, and it prints no reverse_pct when VOUT did not start at its preset, so such a run fails. The steady and supply-step measurements make the same check.
+
+## Well-rail NMOS read 100% reverse charge
+
+The first reversion run with the well_boost NMOS probed reported 100% for them, because they pass almost no net charge and only exchange the recharge of their own nodes with the input. Their reverse charge is now taken against the forward charge of the main input switch on the same side, about 1.3%, and printed beside the row's figure.
