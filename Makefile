@@ -1,9 +1,23 @@
 BUILD := build
 KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all test signoff reversion-corners crossings idle-share clean
+.PHONY: all layout test signoff reversion-corners crossings idle-share clean
 
-all: $(BUILD)/pulse_skip.spice
+LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+all: $(BUILD)/pulse_skip.spice layout
+
+# LAYOUT
+# Each script draws its cell from the kit's device generators and writes CELL.gds in the
+# current folder.
+layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	$(if $(PDK_ROOT),,$(error PDK_ROOT is not set))
+	mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1
+	test -s $@
 
 # PULSE-SKIP LOGIC
 $(BUILD)/pulse_skip.json: rtl/pulse_skip.sv scripts/synth_pulse_skip.tcl
@@ -35,3 +49,4 @@ idle-share: all
 
 clean:
 	rm -f $(BUILD)/pulse_skip.*
+	rm -rf $(BUILD)/layout
