@@ -49,20 +49,18 @@ Cload vout 0 40p
 Iload vout 0 {iload}
 
 * PRESETS
-* The output and V1 start near their levels at 5 uA, and the flying and gate nodes in the
-* rest state that CLKP low leaves (PA and QB high).
+* Only the output and V1 start near their levels at 5 uA. The flying, gate and well nodes
+* take their operating point under them and settle within the first microsecond. With those
+* nodes preset too, the operating point at ff_hot fails every stepping method, and ngspice
+* falls back to a transient one that drops every preset.
 .param out5 = {2.985*vdd-iload*48k} mid5 = {(out5+vdd)/2}
 .ic v(vout)={out5} v(v1)={mid5}
-.ic v(xcore.f1a)={mid5} v(xcore.f1b)={vdd} v(xcore.g1a)={vdd} v(xcore.g1b)={2*vdd}
-.ic v(xcore.f2a)={mid5} v(xcore.f2b)={out5} v(xcore.g2a)={mid5+vdd} v(xcore.g2b)={mid5}
-.ic v(xcore.wr1)={1.9*vdd} v(xcore.wr2)={mid5+0.9*vdd}
 
 .csparam preset = {out5}
 
 * Gear integration, because trapezoidal ringing on the 0 V probes flips sign every step and
-* would be counted as reverse charge. With the wells on their rails the operating point can fail
-* every stepping method, and ngspice then falls back to a transient one that drops the presets,
-* so it gets more iterations and gmin steps.
+* would be counted as reverse charge. The operating point under the presets needs more
+* iterations and gmin steps than the defaults give.
 .option method=gear itl1=1000 gminsteps=50
 
 .control

@@ -65,3 +65,7 @@ After the clock_gen leakage change the operating point of the reversion bench fa
 ## Well-rail NMOS read 100% reverse charge
 
 The first reversion run with the well_boost NMOS probed reported 100% for them, because they pass almost no net charge and only exchange the recharge of their own nodes with the input. Their reverse charge is now taken against the forward charge of the main input switch on the same side, about 1.3%, and printed beside the row's figure.
+
+## Reversion bench lost its presets at ff_hot
+
+At ff_hot the operating point of the reversion bench failed direct iteration, gmin stepping and source stepping, so ngspice fell back to a transient operating point and VOUT started at 0.02 V. More iterations, more gmin steps, a 1 TOhm shunt on every node and a start from the initial conditions alone did not help. The singular pivots named the NPN on the boosted gate nodes, which were preset together with the flying and well nodes. The bench now presets only VOUT and V1 and lets the small nodes take their operating point under them. It then holds its presets at tt, ff_hot and ff, -40 C, 1.98 V, and gives 0.67% at tt against 0.62% with every node preset.
