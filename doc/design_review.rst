@@ -36,8 +36,8 @@ commit is named; a run named "signoff sim" is one bench at one corner, as given.
        the previous phase at its rail.
      - Project rows clock_prev_low, clock_prev_high, clock_sequence_rise and
        clock_sequence_fall (clock_gen bench) at every corner in the sign-off run. `make
-       reversion-corners` on commit 0cfb1cf ran the reversion bench at tt (0.62%), ff_hot
-       (no figure, since the operating point drops the presets there and the bench refuses to report; listed in signoff/pending) and ff, -40 C, 1.98 V (0.76%).
+       reversion-corners` on commit df3f495 ran the reversion bench at tt (0.67%), ff_hot
+       (0.81%) and ff, -40 C, 1.98 V (0.84%).
    * - DR3
      - A deep n-well tied to the stage output forms an n+ / p-well / deep n-well transistor
        that returns charge from the output, unseen by the MOSFET models.

@@ -93,7 +93,7 @@ The divider current follows only the resistor corner, because ngspice drops the 
 
 ### Reversion at other corners
 
-`make reversion-corners` on commit 0cfb1cf gave 0.62% at tt and 0.76% at ff, -40 C, 1.98 V, with the well-rail NMOS at 1.26% and 1.42% of the main forward charge. At ff_hot the operating point of the bench fails every stepping method and falls back to a transient one, which drops the presets, so the bench refuses to give a figure there. More iterations, gmin steps, a 1 TOhm shunt on every node and a start from the initial conditions alone were tried and did not help. The item stays open in `signoff/pending`.
+`make reversion-corners` on commit df3f495 gave 0.67% at tt, 0.81% at ff_hot and 0.84% at ff, -40 C, 1.98 V, with the well-rail NMOS at 1.27%, 1.28% and 1.45% of the main forward charge. The bench presets only the output and V1. With the flying, gate and well nodes preset too, the operating point at ff_hot failed every stepping method and fell back to a transient one that drops the presets.
 
 ## Use
 
