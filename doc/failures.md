@@ -69,3 +69,7 @@ The first reversion run with the well_boost NMOS probed reported 100% for them, 
 ## Reversion bench lost its presets at ff_hot
 
 At ff_hot the operating point of the reversion bench failed direct iteration, gmin stepping and source stepping, so ngspice fell back to a transient operating point and VOUT started at 0.02 V. More iterations, more gmin steps, a 1 TOhm shunt on every node and a start from the initial conditions alone did not help. The singular pivots named the NPN on the boosted gate nodes, which were preset together with the flying and well nodes. The bench now presets only VOUT and V1 and lets the small nodes take their operating point under them. It then holds its presets at tt, ff_hot and ff, -40 C, 1.98 V, and gives 0.67% at tt against 0.62% with every node preset.
+
+## Stock flow rebuilt the pulse-skip netlist
+
+The first run of the stock OpenROAD flow on the synthesised pulse_skip removed its five port and clock buffers and inserted seven clkbuf_8 and two clkbuf_1, so the routed netlist was no longer the one that the transistor benches simulate. Marking every cell and net dont_touch then stopped the clock tree builder, which must rewire the flops' clock pins. The flow now keeps every cell and net, shows the tree builder a virtual clock (the eleven clock sinks hang on the synthesised clkbuf_2 and need no tree), restores the real constraints after it, and skips antenna repair. The flow script fails when the routed netlist differs from the synthesised one in any logic cell.
