@@ -14,6 +14,15 @@ Xgate2 V1 QB QA G2A G2B V1 V1 gate_boost
 Xpgate2 VOUT RB RA H2A H2B WR2 pgate_boost
 Xwell2 S2WINA S2WINB PB PA G2A G2B WR2 V1 V1 W2A W2B well_boost
 
+* DEEP N-WELLS
+* Magic extracts no device at the deep n-well to substrate junction, so its diode is placed here,
+* one for each stage. The extraction also gives that junction's capacitance, about 12 fF, which
+* the diode counts a second time on VDD and V1. The p-well to deep n-well junction is left out,
+* since its terminals are tied together in every use, and the kit's pw2dn diode, with its series
+* resistance of 9e-10/area ohm, puts microamps of rounding error on the supply current.
+XDdeep1 0 VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=78.32 perim=35.4   $ 8.9 x 8.8 um deep n-well as drawn
+XDdeep2 0 V1 sky130_fd_pr__model__parasitic__diode_ps2dn area=78.32 perim=35.4
+
 * V1 RESERVOIR
 * Without it V1 dips while stage 2 draws from it, and the stage 1 drains rise above their well.
 XCV1 V1 0 sky130_fd_pr__cap_mim_m3_1 w=32 l=32   $ 2 pF, as a flying capacitor

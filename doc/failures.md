@@ -65,3 +65,19 @@ After the clock_gen leakage change the operating point of the reversion bench fa
 ## Well-rail NMOS read 100% reverse charge
 
 The first reversion run with the well_boost NMOS probed reported 100% for them, because they pass almost no net charge and only exchange the recharge of their own nodes with the input. Their reverse charge is now taken against the forward charge of the main input switch on the same side, about 1.3%, and printed beside the row's figure.
+
+## First drawing of pump_stage failed the well and via rules
+
+The first layout script gave 50 errors in Magic's full rules. The p-well taps of the two input switches stood 0.8 um from the inner edge of the deep n-well's ring, under the 0.825 um that an MV tap needs from a low-voltage n-well, and the n-well of the output switches stood 4.44 um from the deep n-well, under the 4.5 um of nwell.7. Via pads were no larger than their vias. Abutting the two p-well tap rings then left their implant edges 0.66 um apart (hvntm.2). The tap rings now stand 0.28 um apart, the deep n-well is 8.9 by 8.8 um, and every via has its own pad.
+
+## Thin thick-oxide strip above the output switches
+
+With Magic's rules clean, the kit's KLayout deck found a 0.54 um strip of the thick-oxide layer (hvi.1) on the top side of the substrate ring. Magic merges the layer of the ring with that of the n-well where the gap is under 0.7 um, and at 1 um from the well the top side kept its own strip. That side now stands 0.82 um from the n-well, where the two merge as on the other sides.
+
+## Layout script placed its capacitors twice
+
+A second run of the script in the same folder loaded the pump_stage.mag of the first, and Magic refused to place the capacitors on their copies. The script now deletes its own .mag files before it draws.
+
+## Gate boost stuck after a start from the presets alone
+
+The first stage bench started its transient from the presets with uic. The phases then started at 0 V while GB was preset to twice VDD, as for QB high, so the boost capacitor held 3.2 V instead of VDD. At ss_cold GB then swung between 3.4 and 4.8 V and GA between 1.0 and 2.2 V for the whole 4 us run, since GA never rose far enough above VDD to turn on the reset transistor of GB, and V1 settled at 2.2 V instead of 3.2 V. The bench now starts from the operating point, which gives V1 the same average over the second and third microseconds at every corner, and it refuses its figure when they differ by 1 mV or more. The gate_boost pair does not recover within microseconds from a capacitor charged well above VDD.
