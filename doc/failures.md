@@ -72,7 +72,7 @@ The first layout script gave 50 errors in Magic's full rules. The p-well taps of
 
 ## Thin thick-oxide strip above the output switches
 
-With Magic's rules clean, the kit's KLayout deck found a 0.54 um strip of the thick-oxide layer (hvi.1) on the top side of the substrate ring. Magic merges the layer of the ring with that of the n-well where the gap is under 0.7 um, and at 1 um from the well the top side kept its own strip. That side now stands 0.82 um from the n-well, where the two merge as on the other sides.
+With Magic's rules clean, the kit's KLayout deck found a 0.54 um strip of the thick-oxide layer (hvi.1) on the top side of the substrate ring. In the GDS that Magic wrote, the layer of the ring merged with that of the n-well on three sides, but on the top side a 0.73 um gap separated them. That side now stands 0.82 um from the n-well instead of 1 um, and the two merge there too.
 
 ## Layout script placed its capacitors twice
 
@@ -80,4 +80,4 @@ A second run of the script in the same folder loaded the pump_stage.mag of the f
 
 ## Gate boost stuck after a start from the presets alone
 
-The first stage bench started its transient from the presets with uic. The phases then started at 0 V while GB was preset to twice VDD, as for QB high, so the boost capacitor held 3.2 V instead of VDD. At ss_cold GB then swung between 3.4 and 4.8 V and GA between 1.0 and 2.2 V for the whole 4 us run, since GA never rose far enough above VDD to turn on the reset transistor of GB, and V1 settled at 2.2 V instead of 3.2 V. The bench now starts from the operating point, which gives V1 the same average over the second and third microseconds at every corner, and it refuses its figure when they differ by 1 mV or more. The gate_boost pair does not recover within microseconds from a capacitor charged well above VDD.
+The first stage bench started its transient from the presets with uic. The phases then started at 0 V while GB was preset to twice VDD, as for QB high, so the boost capacitor held 3.2 V instead of VDD. At ss_cold GB then swung between 3.4 and 4.8 V and GA between 1.0 and 2.2 V for the whole 4 us run, since GA never rose far enough above VDD to turn on the reset transistor of GB, and V1 settled at 2.2 V instead of 3.2 V. The bench now starts from the operating point, which gives V1 the same average over the second and third microseconds at every corner, and it refuses its figure when they differ by 1 mV or more. The gate_boost pair did not recover within the run from a capacitor charged well above VDD.
