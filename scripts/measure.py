@@ -302,6 +302,9 @@ def steady(table, vdd, iload, settle):
     figures.update(junction_bias(table, start, stop))
     figures["fwd_first_lift"] = first_lift_bias(table, vdd, start, stop)
     figures.update(stress(table, time[0], time[-1]))
+    # The first burst starts from the operating point, where the gate and well doublers hold
+    # more than they do after a skip, so the MIM stress is also given over the window alone.
+    figures["max_vmim_window"] = stress(table, start, stop)["max_vmim"]
     return figures
 
 
