@@ -65,3 +65,19 @@ After the clock_gen leakage change the operating point of the reversion bench fa
 ## Well-rail NMOS read 100% reverse charge
 
 The first reversion run with the well_boost NMOS probed reported 100% for them, because they pass almost no net charge and only exchange the recharge of their own nodes with the input. Their reverse charge is now taken against the forward charge of the main input switch on the same side, about 1.3%, and printed beside the row's figure.
+
+## Shared tap rings of the gate_boost NMOS pair
+
+With the two NMOS of gate_boost placed so that their p-well tap rings shared the inner side, their thick-oxide implants came 0.66 um apart against the 0.7 um of hvntm.2. Moving them until the rings merely touched put the two rows of tap contacts and their local interconnect 0.12 um apart against 0.17 um. The rings now stand 0.28 um apart, which clears the tap spacing as well. The PMOS pair of pgate_boost has no such implant and keeps a shared ring.
+
+## Via stack too close to the boost capacitor
+
+The first placement put the metal 3 of each via stack 0.4 um from the capacitor's bottom plate, which met the metal 3 spacing but not the 1.34 um that Magic's full rules ask between a MIM top plate and unrelated metal 3 (capm.11). The stack's metal 3 was also below the 0.24 um² minimum area. Each capacitor is now placed 1.34 um from its stack, and the stack carries a 0.6 x 0.5 um metal 3 pad.
+
+## Boost levels read on the falling phase
+
+The first gate_boost bench read each boosted gate when its phase had fallen to 90% of VDD. By then the gate had already followed the phase down by about 10% of its swing, so the level read 1.16 V at ss_cold instead of 1.29 V, and the reset level, read at 10% of the rising phase, showed a false 0.6 V at tt. Both are now read at the edges of CLKP, before the clock driver moves any phase.
+
+## Cell benches lost their presets at tt
+
+At tt the operating point of the gate_boost bench failed gmin and source stepping and fell back to a transient one, which dropped the presets, so VOUT started at 0.94 V and V1 at 1.38 V. More iterations and gmin steps did not help, and starting from the presets alone stopped at the first step with a time step too small in a parasitic PNP. The output is now held at 4.0 V by a source through 1 kOhm, from which V1 and the well rails settle within the first microsecond, so the figures no longer rest on the presets.
