@@ -1,7 +1,7 @@
 .subckt gate_boost VIN QA QB GA GB PW DNW
 
 * BOOST CAPACITORS
-XCXA GA QA sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3   $ 80 fF against about 10 fF on GA keeps 88% of the swing
+XCXA GA QA sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3   $ 84 fF against about 18 fF on GA keeps about 80% of the swing
 XCXB GB QB sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
 
 * RESET PAIR

@@ -1,7 +1,7 @@
 .subckt pgate_boost OUT RA RB HA HB NW
 
 * BOOST CAPACITORS
-XCHA HA RA sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1   $ 100 fF, about seven times the gate node, so the gate falls most of VDD below the output
+XCHA HA RA sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1   $ 106 fF, over ten times the gate node, so the gate falls about 90% of VDD below the output
 XCHB HB RB sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
 
 * RESET PAIR
