@@ -71,5 +71,9 @@ Cw_G1A G1A 0 3f   $ 30 um of met1 at 0.09 fF/um from the boost cell to the gate
 Cw_G1B G1B 0 3f
 Cw_G2A G2A 0 3f
 Cw_G2B G2B 0 3f
+Cw_H1A H1A 0 3f   $ 30 um of met1 at 0.09 fF/um from the PMOS gate boost to the gate
+Cw_H1B H1B 0 3f
+Cw_H2A H2A 0 3f
+Cw_H2B H2B 0 3f
 
 .ends pump_core
