@@ -1,7 +1,7 @@
 BUILD := build
 KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all layout test signoff reversion-corners crossings idle-share clean
+.PHONY: all layout layout-png test signoff reversion-corners crossings idle-share clean
 
 LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -18,6 +18,13 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	mkdir -p $(BUILD)/layout
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1
 	test -s $@
+
+# Pictures of the drawn cells for the documents, committed as generated files.
+layout-png: $(LAYOUT_CELLS:%=doc/layout_%.png)
+
+doc/layout_%.png: $(BUILD)/layout/%.gds scripts/layout_png.py
+	$(if $(PYTHON_EXE),,$(error PYTHON_EXE is not set))
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 # PULSE-SKIP LOGIC
 $(BUILD)/pulse_skip.json: rtl/pulse_skip.sv scripts/synth_pulse_skip.tcl

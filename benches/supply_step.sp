@@ -27,6 +27,11 @@ Cready ready 0 5f
 .ic v(vout)=4.0 v(xdut.v1)={(4.0 + vdd)/2 + 0.05}
 .ic v(xdut.xcore.wr1)={1.9*vdd} v(xdut.xcore.wr2)={(4.0 + vdd)/2 + 0.05 + 0.9*vdd}
 
+* With an extracted cell, whose transistor terminals come in the layout's order, the operating
+* point can fail every default stepping method and fall back to a transient one that drops the
+* presets, so it gets more iterations and gmin steps.
+.option itl1=1000 gminsteps=50
+
 .tran 5n 38u
 
 .control

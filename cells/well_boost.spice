@@ -3,8 +3,6 @@
 * BOOST CAPACITORS
 XCWA WA PA sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1   $ 100 fF, eight times the node, so the rail peaks within 0.12 VDD of the flying nodes
 XCWB WB PB sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
-Cbottom_A PA 0 1f   $ 7.1 x 7.1 um met3 plate over field
-Cbottom_B PB 0 1f
 
 * RECHARGE SWITCHES
 * The gates take the boosted input-switch gates, which are high only inside QA and QB. Gates
@@ -16,10 +14,5 @@ XMWNB WB GB INB PW sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2
 * They conduct both ways, so the rail follows a falling peak within a few cycles and needs no bleed.
 XMWPA WA WB WR WR sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2
 XMWPB WB WA WR WR sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2
-
-* WIRING
-Cw_WA WA 0 2f   $ 20 um of met2 at 0.1 fF/um
-Cw_WB WB 0 2f
-Cw_WR WR 0 6f   $ 60 um of met2 to the main and gate-boost wells
 
 .ends well_boost

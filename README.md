@@ -111,6 +111,8 @@ Runs outside CI, whose results are recorded below:
     make crossings           # each block's shortest bench at the crossings of the ranges
     make idle-share          # each block's share of the no-load supply current at tt and ff_hot
 
+The pictures doc/layout_<cell>.png are generated from the drawn cells' GDS by `make layout-png`.
+
 The project needs `signoff`, the sign-off tool installed on this kind of machine, besides ngspice, Yosys, Icarus Verilog and the sky130A PDK under `$PDK_ROOT`. `signoff run signoff/agrafe_pump.toml` runs every bench at the typical, slow-cold and fast-hot corners, with mismatch where the specification asks for it, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. `.ci/run` builds everything, runs the tests and the sign-off, and prints the time of each bench.
 
 ## Layout of the repository
@@ -119,8 +121,9 @@ The project needs `signoff`, the sign-off tool installed on this kind of machine
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the levels above (pump_core, agrafe_pump) |
 | rtl/ | pulse_skip in SystemVerilog |
-| scripts/ | synthesis, the netlist converter, the measurement of the whole-macro benches, the corner and supply-share runs |
+| scripts/ | synthesis, the netlist converter, the measurement of the whole-macro benches, the corner and supply-share runs, the layout pictures |
+| layout/ | Magic Tcl scripts of the drawn cells |
 | benches/ | ngspice decks |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tests, their inputs (cases/) and the planted faults (faults/) |
-| doc/ | design review, design failures |
+| doc/ | design review, design failures, pictures of the drawn cells |

@@ -65,3 +65,15 @@ After the clock_gen leakage change the operating point of the reversion bench fa
 ## Well-rail NMOS read 100% reverse charge
 
 The first reversion run with the well_boost NMOS probed reported 100% for them, because they pass almost no net charge and only exchange the recharge of their own nodes with the input. Their reverse charge is now taken against the forward charge of the main input switch on the same side, about 1.3%, and printed beside the row's figure.
+
+## First well_boost layout failed DRC
+
+The first drawing dropped the top plate of each boost capacitor to met3 and met2 0.4 um below the bottom plate, while the kit keeps other met3 1.2 um from a MIM bottom plate (capm.2b_a) and 1.34 um from the capacitor itself (capm.11). The via stack now sits 1.3 um below the bottom plate, on a longer met4 strap. The thick-oxide substrate ring around the PMOS well was narrower than its own thick-oxide marker (hvi.1). That ring sits at ground, so the generator's thin-oxide tap ring replaces it.
+
+## well_boost GDS written empty
+
+Magic wrote an empty GDS after the top cell had been saved alone, because it could not read back the unsaved generator subcells, and it moved each port label to space where the metal under it belonged to a subcell. The script writes the GDS straight from memory, and paints a small patch of the label's metal in the top cell under every port label.
+
+## Steady bench lost its presets with the extracted well_boost
+
+With the extracted well_boost in place of its schematic, the operating point of the steady bench at tt failed every default stepping method and fell back to a transient one, so VOUT started at -0.24 V and the measurement refused the run. Magic lists the two channel terminals of a transistor in layout order, which on the mirrored half is the reverse of the schematic's, and that alone moved the Newton iteration off its path. The extracted netlist with its terminals put back in the schematic's order converged, and so did the netlist as extracted once the operating point had more iterations and gmin steps. The steady and supply-step benches now set itl1=1000 and gminsteps=50, as the pump-core and reversion benches already did.
