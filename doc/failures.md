@@ -105,3 +105,15 @@ The first gate_boost bench read each boosted gate when its phase had fallen to 9
 ## Cell benches lost their presets at tt
 
 At tt the operating point of the gate_boost bench failed gmin and source stepping and fell back to a transient one, which dropped the presets, so VOUT started at 0.94 V and V1 at 1.38 V. More iterations and gmin steps did not help, and starting from the presets alone stopped at the first step with a time step too small in a parasitic PNP. The output is now held at 4.0 V by a source through 1 kOhm, from which V1 and the well rails settle within the first microsecond, so the figures no longer rest on the presets.
+
+## First well_boost layout failed DRC
+
+The first drawing dropped the top plate of each boost capacitor to met3 and met2 0.4 um below the bottom plate, while the kit keeps other met3 1.2 um from a MIM bottom plate (capm.2b_a) and 1.34 um from the capacitor itself (capm.11). The via stack now sits 1.3 um below the bottom plate, on a longer met4 strap. The thick-oxide substrate ring around the PMOS well was narrower than its own thick-oxide marker (hvi.1). That ring sits at ground, so the generator's thin-oxide tap ring replaces it.
+
+## well_boost GDS written empty
+
+Magic wrote an empty GDS after the top cell had been saved alone, because it could not read back the unsaved generator subcells, and it moved each port label to space where the metal under it belonged to a subcell. The script writes the GDS straight from memory, and paints a small patch of the label's metal in the top cell under every port label.
+
+## Steady bench lost its presets with the extracted well_boost
+
+With the extracted well_boost in place of its schematic, the operating point of the steady bench at tt failed every default stepping method and fell back to a transient one, so VOUT started at -0.24 V and the measurement refused the run. Magic lists the two channel terminals of a transistor in layout order, which on the mirrored half is the reverse of the schematic's, and that alone moved the Newton iteration off its path. The extracted netlist with its terminals put back in the schematic's order converged, and so did the netlist as extracted once the operating point had more iterations and gmin steps. The steady and supply-step benches now set itl1=1000 and gminsteps=50, as the pump-core and reversion benches already did.
