@@ -46,10 +46,12 @@ XCV1 v1 0 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 Iv1 v1 0 10u
 
 * PRESETS
-* The stage output starts near where 10 uA leaves it, the rail a little under the peak.
-.ic v(v1)={2*vdd-0.3} v(wr)={1.9*vdd} v(fa)={vdd} v(fb)={2*vdd} v(wa)={vdd} v(wb)={2*vdd}
-.ic v(ga)={vdd} v(gb)={2*vdd}
+* The stage output starts near where 10 uA leaves it. The flying, gate and well nodes take their
+* operating point under it and settle within the first two microseconds. With them preset too,
+* the operating point fails every stepping method at tt and ngspice drops every preset.
+.ic v(v1)={2*vdd-0.3}
 .csparam preset = {2*vdd-0.3}
+.option itl1=1000 gminsteps=50
 
 .control
 save v(wr) v(fa) v(fb) v(wa) v(wb) v(ha) v(hb) v(v1)
