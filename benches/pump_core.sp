@@ -45,37 +45,27 @@ Xheld vdd vdd clkp vheld driven_core
 Cheld vheld 0 4n
 
 * PRESETS
-* Outputs start near their settled levels, because 40 pF on 50 kOhm settles in 2 us. The
-* flying and gate nodes start in the rest state that CLKP low leaves (PA and QB high), and the
-* well rails a little under the flying-node peaks.
+* Outputs and V1 start near their settled levels, because 40 pF on 50 kOhm settles in 2 us.
+* The flying, gate and well nodes take their operating point under them. With those nodes
+* preset too, the operating point fails every stepping method at tt and ss_cold, and ngspice
+* falls back to a transient one that drops every preset.
 .param out0 = {2.985*vdd} out1 = {out0-1u*48k} out5 = {out0-5u*48k} outh = 4.0
 .param mid0 = {(out0+vdd)/2} mid1 = {(out1+vdd)/2} mid5 = {(out5+vdd)/2} midh = {(outh+vdd)/2}
 
 .ic v(vout0)={out0} v(xtiny.v1)={mid0}
-.ic v(xtiny.xcore.f1a)={mid0} v(xtiny.xcore.f1b)={vdd} v(xtiny.xcore.g1a)={vdd} v(xtiny.xcore.g1b)={2*vdd}
-.ic v(xtiny.xcore.f2a)={mid0} v(xtiny.xcore.f2b)={out0} v(xtiny.xcore.g2a)={mid0+vdd} v(xtiny.xcore.g2b)={mid0}
-.ic v(xtiny.xcore.wr1)={1.9*vdd} v(xtiny.xcore.wr2)={mid0+0.9*vdd}
 
 .ic v(vout1)={out1} v(xlight.v1)={mid1}
-.ic v(xlight.xcore.f1a)={mid1} v(xlight.xcore.f1b)={vdd} v(xlight.xcore.g1a)={vdd} v(xlight.xcore.g1b)={2*vdd}
-.ic v(xlight.xcore.f2a)={mid1} v(xlight.xcore.f2b)={out1} v(xlight.xcore.g2a)={mid1+vdd} v(xlight.xcore.g2b)={mid1}
-.ic v(xlight.xcore.wr1)={1.9*vdd} v(xlight.xcore.wr2)={mid1+0.9*vdd}
 
 .ic v(vout5)={out5} v(xfull.v1)={mid5}
-.ic v(xfull.xcore.f1a)={mid5} v(xfull.xcore.f1b)={vdd} v(xfull.xcore.g1a)={vdd} v(xfull.xcore.g1b)={2*vdd}
-.ic v(xfull.xcore.f2a)={mid5} v(xfull.xcore.f2b)={out5} v(xfull.xcore.g2a)={mid5+vdd} v(xfull.xcore.g2b)={mid5}
-.ic v(xfull.xcore.wr1)={1.9*vdd} v(xfull.xcore.wr2)={mid5+0.9*vdd}
 
 .ic v(vheld)={outh} v(xheld.v1)={midh}
-.ic v(xheld.xcore.f1a)={midh} v(xheld.xcore.f1b)={vdd} v(xheld.xcore.g1a)={vdd} v(xheld.xcore.g1b)={2*vdd}
-.ic v(xheld.xcore.f2a)={midh} v(xheld.xcore.f2b)={outh} v(xheld.xcore.g2a)={midh+vdd} v(xheld.xcore.g2b)={midh}
-.ic v(xheld.xcore.wr1)={1.9*vdd} v(xheld.xcore.wr2)={midh+0.9*vdd}
 
-* Gear integration, because trapezoidal ringing on the supply probes flips sign every step. More
-* iterations and gmin steps keep the operating point from falling back to a transient one, which
-* drops the presets.
+* Gear integration, because trapezoidal ringing on the supply probes flips sign every step. The
+* four copies' operating point fails every stepping method at ss_cold with the default gmin, and
+* ngspice then falls back to a transient one that drops the presets. With gmin at 1e-10 it
+* converges at every corner, and at tt it moves Voc by 4 mV and the input charge by 1.4%.
 .csparam preset = {outh}
-.option method=gear itl1=1000 gminsteps=50
+.option method=gear itl1=1000 gminsteps=50 gmin=1e-10
 
 .control
 save vout0 vout1 vout5 vheld i(vcore5) i(vdrive5)
