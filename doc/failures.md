@@ -117,3 +117,7 @@ Magic wrote an empty GDS after the top cell had been saved alone, because it cou
 ## Steady bench lost its presets with the extracted well_boost
 
 With the extracted well_boost in place of its schematic, the operating point of the steady bench at tt failed every default stepping method and fell back to a transient one, so VOUT started at -0.24 V and the measurement refused the run. Magic lists the two channel terminals of a transistor in layout order, which on the mirrored half is the reverse of the schematic's, and that alone moved the Newton iteration off its path. The extracted netlist with its terminals put back in the schematic's order converged, and so did the netlist as extracted once the operating point had more iterations and gmin steps. The steady and supply-step benches now set itl1=1000 and gminsteps=50, as the pump-core and reversion benches already did.
+
+## Cell and core benches lost their presets once the cells were drawn
+
+With the drawn cells extracted, the operating point of the well-rail cell bench at tt and of the pump core bench at tt and ss_cold failed every stepping method, so ngspice fell back to a transient operating point and dropped the presets. Both benches refused their figures (the pump core bench printed no cycle_lift_mv). The flying, gate and well nodes are no longer preset in either bench, only the outputs and V1, and the pump core bench, with four copies of the core in one deck, also needs gmin at 1e-10 to converge at ss_cold. At tt that larger gmin moves Voc by 4 mV and the input charge per cycle by 1.4%.
