@@ -121,3 +121,7 @@ With the extracted well_boost in place of its schematic, the operating point of 
 ## Cell and core benches lost their presets once the cells were drawn
 
 With the drawn cells extracted, the operating point of the well-rail cell bench at tt and of the pump core bench at tt and ss_cold failed every stepping method, so ngspice fell back to a transient operating point and dropped the presets. Both benches refused their figures (the pump core bench printed no cycle_lift_mv). The flying, gate and well nodes are no longer preset in either bench, only the outputs and V1, and the pump core bench, with four copies of the core in one deck, also needs gmin at 1e-10 to converge at ss_cold. At tt that larger gmin moves Voc by 4 mV and the input charge per cycle by 1.4%.
+
+## Comparator decision flipped by the integration tolerance at ff_hot
+
+With every pump cell extracted, the steady bench at ff_hot with no load passed one pump cycle at 17.2 us while FB stood 8 mV above VREF, 14 mV with the kickback of that evaluation. The extra cycle lifted VOUT to 4.13 V and the ripple read 147 mV against 101 mV on the schematic. A 19 us run of the same bench with reltol at 1e-4 made that evaluation correctly and passed no extra cycle, and so did the default tolerance with the schematic pump_stage. The flipped decision therefore comes from the integration error at the default reltol of 1e-3 in the comparator's regeneration, not from the circuit. Every bench at reltol 1e-4 would take about 1.7 times as long (215 s against 128 s for that run), which the sign-off time does not allow, so the tolerance is unchanged and the item stays open in `signoff/pending`.
