@@ -1,7 +1,7 @@
 BUILD := build
 KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all layout flow test signoff reversion-corners crossings idle-share clean
+.PHONY: all layout flow test signoff model reversion-corners crossings idle-share clean
 
 LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -39,6 +39,13 @@ test: all
 
 signoff: all
 	signoff run signoff/agrafe_pump.toml
+
+# BEHAVIOURAL MODEL
+# The model bench of the sign-off at each corner in turn, outside CI, one folder a corner.
+model: all
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim signoff/agrafe_pump.toml model --corner $$corner --out $(BUILD)/model/$$corner || exit 1; \
+	done
 
 # CORNER RUNS
 # Outside CI, on a variant of the sign-off configuration written under build/corner_runs.

@@ -54,7 +54,7 @@ Every figure in this section comes from the CI run of commit 0cfb1cf on 2026-12-
 | Pump edges and READY rises with VREF at 0 V | none | 0, 0 | 0, 0 | 0, 0 |
 | Mean VOUT at 1.62, 1.98 and 1.62 V, 5 uA (V) | 3.8 to 4.2 at ss_cold | | 3.984, 4.007, 3.989 | |
 
-The no-load supply current at ss_cold and ff_hot is printed, not judged. The model, the logic bench, the flow and the layout are not built yet, so those rows and items are open in `signoff/pending`.
+The no-load supply current at ss_cold and ff_hot is printed, not judged. The logic bench and the layout of the auxiliary doublers are not built yet, so those rows and items are open in `signoff/pending`.
 
 The parasitic bipolars take almost nothing. The PNP substrate current stays within 0.22% of the current delivered to the output (load and divider) at every corner and load, and its mean is at the resolution of the measurement, set by the displacement current of the collector junctions. A PMOS drain rises at most 0.14 V above its well rail (ss_cold), also at the first lift after a full no-load skip, and at most 0.37 V once, at the first lift after the supply steps from 1.62 to 1.98 V. From READY on the start-up bench shows the drains at most 0.14 V above their rails. A flying node drops up to 0.76 V below its p-well between the fall of its phase and the rise of its boosted gate, and the NPN then recharges it from the stage input, where that charge comes from anyway. At the end of start-up the well rails stand 1.44 V (ss_cold) to 1.83 V (ff_hot) above their stage inputs, the boosted NMOS gates 1.33 to 1.88 V above them, and the PMOS gates reach 1.52 to 1.90 V below their stage outputs.
 
@@ -95,6 +95,39 @@ The divider current follows only the resistor corner, because ngspice drops the 
 
 `make reversion-corners` on commit df3f495 gave 0.67% at tt, 0.81% at ff_hot and 0.84% at ff, -40 C, 1.98 V, with the well-rail NMOS at 1.27%, 1.28% and 1.45% of the main forward charge. The bench presets only the output and V1. With the flying, gate and well nodes preset too, the operating point at ff_hot failed every stepping method and fell back to a transient one that drops the presets.
 
+## Behavioural model
+
+`models/agrafe_pump.sv` models the pump core, the clock driver, the divider and the comparator in real-number SystemVerilog, and connects to pulse_skip through CLK, CLKC, CLKP, CLEAR and BELOW. It advances once per clock period T = 1/f. The pump moves half of a cycle's charge on each edge of CLKP, and the comparator samples between them, so the falling half is added at the next period:
+
+    q = (Voc - VOUT) / (2 Rout f)                         for each half of a pump cycle
+    VOUT += (q_previous_falling_half + q - (ILOAD + VOUT / Rdiv) T) / Cout
+    QSUPPLY += Iq T + (2 q ratio + Esw / VDD)             the last term only in a pump cycle
+    BELOW = ratio_div VOUT < VREF + trip offset           at each falling edge of CLKC
+
+CLEAR holds BELOW low, and an evaluation in which both VOUT ratio_div and VREF are below the input pair's threshold leaves BELOW as it was. VOUT is the output in the first half of each period, which is what the comparator sees. A bench may change `load_current` during a run.
+
+| Parameter | Meaning | Source at each corner |
+|---|---|---|
+| VOC, ROUT | open-circuit output and output resistance | `benches/model/pump_core.sp`, two cores pumping every cycle with the output held near 3.8 and 4.2 V through 1 kOhm, straight line through the charge a cycle |
+| INPUT_RATIO, SWITCHING_ENERGY | supply charge for each delivered charge, and the rest of a pump cycle's energy | the same deck, core and clock driver supplies, straight line against the delivered charge; the clock driver's static current is taken out |
+| TRIP_OFFSET | FB against VREF at the trip point | `benches/model/trip.sp`, the tap ramped 30 mV up and down through the divider, CLKC through the cells that make it in pulse_skip |
+| DIVIDER_RATIO, DIVIDER_RESISTANCE | tap ratio and total resistance | `benches/divider.sp` at 4.2 V |
+| QUIESCENT_CURRENT | clock driver, comparator and pulse_skip while the loop skips | `benches/model/quiescent.sp`, the three blocks wired as in the top level with the tap 20 mV above VREF |
+| INPUT_THRESHOLD | input pair threshold for the unresolved evaluation | estimated, 0.45 V, not fitted |
+| VDD, VREF, ILOAD, COUT, FREQUENCY | conditions | corner, 1.2 V, sweep, 40 pF, 10 MHz |
+
+The `model` bench (`scripts/model_bench.py`) runs these decks on the netlists that signoff gives it, fits the parameters, sweeps the model in Icarus with the pulse_skip RTL at 0 to 5 uA in steps of 0.5 uA for 4000 clock periods, and runs the steady bench of the whole macro at 5 uA. Mean, ripple and efficiency are taken over whole ripple periods, from the second burst after 50 us, as in the steady bench. vout_error_pct compares the two mean outputs at 5 uA.
+
+The trip point is read 1 to 2.5 us after the comparator starts clocking, as the whole-macro benches see it. The kick of each StrongARM reset on the tap relaxes through the divider in about 15 us, and in long operation the trip point is about 2.5 mV higher at the tap (8 mV at the output, tt). The ramp moves the tap 3 mV a clock period, so each trip reading has a resolution of 3 mV at the tap and the printed hysteresis is no better than that.
+
+### Model figures
+
+From `make model` (the model bench at each corner) on commit MODEL_COMMIT, schematic of every cell except pump_stage, which is extracted from its layout. The model's figures are the model's; the last three rows are the transistor run of the same bench.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+TABLE
+
 ## Use
 
 The main bench, the whole macro in steady state at 5 uA at the typical corner:
@@ -110,6 +143,7 @@ Runs outside CI, whose results are recorded below:
     make reversion-corners   # the reversion bench at tt, ff_hot and ff, -40 C, 1.98 V
     make crossings           # each block's shortest bench at the crossings of the ranges
     make idle-share          # each block's share of the no-load supply current at tt and ff_hot
+    make model               # the model bench at tt, ss_cold and ff_hot, in build/model
 
 The project needs `signoff`, the sign-off tool installed on this kind of machine, besides ngspice, Yosys, Icarus Verilog and the sky130A PDK under `$PDK_ROOT`. `signoff run signoff/agrafe_pump.toml` runs every bench at the typical, slow-cold and fast-hot corners, with mismatch where the specification asks for it, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. `.ci/run` builds everything, runs the tests and the sign-off, and prints the time of each bench.
 
@@ -119,8 +153,9 @@ The project needs `signoff`, the sign-off tool installed on this kind of machine
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the levels above (pump_core, agrafe_pump) |
 | rtl/ | pulse_skip in SystemVerilog |
-| scripts/ | synthesis, the netlist converter, the measurement of the whole-macro benches, the corner and supply-share runs |
-| benches/ | ngspice decks |
+| models/ | the behavioural model in real-number SystemVerilog |
+| scripts/ | synthesis, the netlist converter, the measurement of the whole-macro benches, the model bench, the corner and supply-share runs |
+| benches/ | ngspice decks, and in model/ the model bench's own decks and its Icarus sweep |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tests, their inputs (cases/) and the planted faults (faults/) |
 | doc/ | design review, design failures |

@@ -89,3 +89,15 @@ A second run of the script in the same folder loaded the pump_stage.mag of the f
 ## Gate boost stuck after a start from the presets alone
 
 The first stage bench started its transient from the presets with uic. The phases then started at 0 V while GB was preset to twice VDD, as for QB high, so the boost capacitor held 3.2 V instead of VDD. At ss_cold GB then swung between 3.4 and 4.8 V and GA between 1.0 and 2.2 V for the whole 4 us run, since GA never rose far enough above VDD to turn on the reset transistor of GB, and V1 settled at 2.2 V instead of 3.2 V. The bench now starts from the operating point, which gives V1 the same average over the second and third microseconds at every corner, and it refuses its figure when they differ by 1 mV or more. The gate_boost pair did not recover within the run from a capacitor charged well above VDD.
+
+## Pump charge read 7% low at coarse time steps
+
+The first pump-core deck of the model summed the sampled supply currents with a trapezoidal measure. At a 5 ns maximum step the core's supply charge came out 9% below the charge delivered to the output, which the two stages in series cannot do. Gear integration computes the currents from charges by its own formula, and a trapezoidal sum of them does not conserve charge. Each supply and output current is now integrated on a 1 pF capacitor by a current-controlled source, which the simulator integrates like the circuit, and the core's charge equals the delivered charge within 0.01% at a 1 ns step.
+
+## Integrators of the model decks started at a false operating point
+
+In the first loop and pump-core decks of the model the charge integrators had a 1 TOhm resistor as their only DC path. The operating point of the regulation loop holds the StrongARM at its metastable balance with both outputs at 1.04 V, where it draws 40 uA at tt and 116 uA at ff_hot until the first clock edge, so the integrators started at up to 4e7 V and the charges were read as differences of huge numbers. An .ic on the integrators did not help in the pump-core deck, whose operating point falls back to a transient one that drops every preset. A switch now holds each integrator at zero for the first 10 ns.
+
+## Comparator trip point depends on how long it has clocked
+
+The model deck first read the trip point 6.1 mV below VREF at tt, where the comparator bench gives -2.1 mV. Both are right for their moment. Each reset of the StrongARM kicks the high-impedance tap by about 8 mV, and the tap's mean relaxes through the divider with its 5.5 us time constant, so the tap stands 8.1 mV above its DC value at the first evaluation after an operating point taken in evaluation, and 4.4 mV after 25 us of clocking (a 25 us run at tt with the tap held 5 mV above and below VREF). VREF recovers within 20 ns through its 10 kOhm and 2 pF and stands 0.8 mV high at each evaluation. The long-run trip point is therefore about -3.6 mV at tt. The comparator bench takes its rising trip at 3.75 us and its falling one at 11.65 us, from an operating point taken in reset, and averages two different states. The model deck reads the trip point 1 to 2.5 us after the comparator starts from an operating point in evaluation, as the whole-macro benches start, and the model then matches the 10 us transistor run within 0.2%. In long operation the output sits about 8 mV higher than the model says.
