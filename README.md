@@ -122,11 +122,26 @@ The trip point is read 1 to 2.5 us after the comparator starts clocking, as the 
 
 ### Model figures
 
-From `make model` (the model bench at each corner) on commit MODEL_COMMIT, schematic of every cell except pump_stage, which is extracted from its layout. The model's figures are the model's; the last three rows are the transistor run of the same bench.
+From `signoff sim signoff/agrafe_pump.toml model --corner C --out build/model/C` at each corner, as `make model` runs it, on commit 86b0ff8, schematic of every cell except pump_stage, which is extracted from its layout. The rows from Voc to the quiescent current are the fitted parameters, and the last three rows come from the bench's transistor run of the whole macro.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-TABLE
+| Mean VOUT at 0, 2.5 and 5 uA (V) | 4.012, 4.003, 3.994 | 3.989, 3.981, 3.979 | 4.027, 4.018, 4.009 |
+| Ripple at 0, 2.5 and 5 uA (mV) | 72, 65, 60 | 37, 28, 42 | 114, 107, 100 |
+| Efficiency at 2.5 and 5 uA (%) | 46.1, 53.6 | 49.3, 56.2 | 38.6, 47.0 |
+| Supply current at 0 uA (uA) | 3.44 | 3.04 | 4.77 |
+| Voc (V) | 5.381 | 4.836 | 5.924 |
+| Rout (kOhm) | 48.1 | 56.8 | 42.6 |
+| Input ratio | 2.979 | 2.978 | 2.982 |
+| Switching energy (pJ) | 2.50 | 1.95 | 3.37 |
+| Trip offset (mV) | -6.1 | -7.6 | -7.6 |
+| Divider ratio, resistance (MOhm) | 0.30023, 12.49 | 0.30024, 14.37 | 0.30023, 10.62 |
+| Quiescent current (uA) | 2.33 | 1.99 | 3.50 |
+| Transistors, mean VOUT at 5 uA (V) | 4.001 | 3.982 | 4.019 |
+| Transistors, ripple and efficiency at 5 uA (mV, %) | 69, 55.7 | 52, 58.1 | 107, 46.0 |
+| vout_error_pct (at most 3) | 0.17 | 0.09 | 0.25 |
+
+The planted fault `tests/faults/divider_tap.patch` moves the divider tap one unit, to 7/20. On a patched copy the bench at ss_cold gave a model mean of 3.420 V at 5 uA against 3.386 V on the transistors, so model_vout fails while the agreement holds.
 
 ## Use
 
