@@ -143,6 +143,27 @@ From `signoff sim signoff/agrafe_pump.toml model --corner C --out build/model/C`
 
 The planted fault `tests/faults/divider_tap.patch` moves the divider tap one unit, to 7/20. On a patched copy the bench at ss_cold gave a model mean of 3.420 V at 5 uA against 3.386 V on the transistors, so model_vout fails while the agreement holds.
 
+## Layout
+
+The pump stage and its three auxiliary doublers are drawn by one Magic Tcl script each (layout/), from the kit's device generators, and `make layout` writes their GDS under build/layout. In every cell the A and B halves are mirror images, the flying node is the top plate of its MIM capacitor and the driven phase the bottom plate, and nothing else runs under the plates. The NMOS of a cell sit in one deep n-well with its n-well ring, tied to the stage input, and their isolated p-well is tapped to PW. The PMOS sit in their own n-well on the stage's well rail, outside the deep n-well, with an unlabelled p+ substrate ring between the two wells. Every port is labelled on metal in the top cell.
+
+Each drawn cell has a configuration of kind analog (signoff/CELL.toml) with DRC in the kit's KLayout deck and Magic's full rules, LVS against its schematic, capacitance extraction, and one row of its own from a short bench of the cell between its real neighbours at tt, ss_cold and ff_hot. The models configuration carries each cell's layout key, so every bench of the whole macro simulates the extracted netlists, mismatch runs included. The deep n-well to substrate diodes and the parasitic bipolars are not extracted devices and stay in pump_core, at the cells' ports.
+
+The figures in this table come from the analog sign-off runs of the CI run of commit CIRUN.
+
+| Cell | Area (um2) | Extracted wiring (fF) | Own row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| pump_stage | 2551 | 265 | output resistance of stage 1 at 10 MHz, at most 60 kOhm | 22.5 kOhm | 27.2 kOhm | 19.7 kOhm |
+| gate_boost | 189 | 29 | boosted NMOS gate above VIN, at least 1.15 V | 1.48 V | 1.29 V | 1.66 V |
+| pgate_boost | 209 | 23 | PMOS gate below the stage output, at least 1.4 V | 1.64 V | 1.46 V | 1.82 V |
+| well_boost | 518 | 52 | well rail minus the highest PMOS drain in its well, at least -0.3 V | -0.132 V | -0.137 V | -0.127 V |
+
+The planted layout fault (tests/faults/layout_contact.patch) drops the via2 that joins the top plate of one well_boost capacitor to the rest of WA, and LVS of signoff/well_boost.toml must report it.
+
+![pump_stage](doc/layout_pump_stage.png)
+
+![gate_boost, pgate_boost and well_boost](doc/layout_gate_boost.png) ![](doc/layout_pgate_boost.png) ![](doc/layout_well_boost.png)
+
 ## Use
 
 The main bench, the whole macro in steady state at 5 uA at the typical corner:
