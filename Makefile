@@ -1,7 +1,7 @@
 BUILD := build
 KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all layout flow test signoff reversion-corners crossings idle-share clean
+.PHONY: all layout logic flow test signoff reversion-corners crossings idle-share clean
 
 LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -27,6 +27,10 @@ $(BUILD)/pulse_skip.json: rtl/pulse_skip.sv scripts/synth_pulse_skip.tcl
 
 $(BUILD)/pulse_skip.spice: $(BUILD)/pulse_skip.json scripts/netlist_spice.py
 	python3 scripts/netlist_spice.py $< --kit $(KIT_SPICE) --top pulse_skip --output $@
+
+# LOGIC BENCH
+logic: $(BUILD)/pulse_skip.json
+	python3 scripts/logic_bench.py --out $(BUILD)/logic
 
 # LOGIC FLOW
 # The stock OpenROAD flow places and routes the synthesised netlist, outside the sign-off.

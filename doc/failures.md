@@ -105,3 +105,15 @@ The first gate_boost bench read each boosted gate when its phase had fallen to 9
 ## Cell benches lost their presets at tt
 
 At tt the operating point of the gate_boost bench failed gmin and source stepping and fell back to a transient one, which dropped the presets, so VOUT started at 0.94 V and V1 at 1.38 V. More iterations and gmin steps did not help, and starting from the presets alone stopped at the first step with a time step too small in a parasitic PNP. The output is now held at 4.0 V by a source through 1 kOhm, from which V1 and the well rails settle within the first microsecond, so the figures no longer rest on the presets.
+
+## Reset test read every output as unknown
+
+The first reset test counted every output as unknown at every check, on the RTL and on the synthesised netlist, while each output printed a known level. Icarus 13 returns 1 from `$isunknown` for any concatenation of nets, whatever their bits. The outputs are now gathered on one vector net, which `$isunknown` reads correctly, and a mutant whose READY flop lost its asynchronous clear gives unknown outputs as it should.
+
+## Logic bench hung under the inverted decision
+
+The first logic bench waited for READY, or for a decision to pump, without a limit. Under the planted inverted decision with VREF present neither came, and the simulation never ended. Under the runner it would have stopped at the time-out, which counts as a crash and not as a caught fault. Every wait is now bounded to 200 clock cycles and counts a failure when it runs out.
+
+## Logic bench flagged its own races
+
+The first clean runs counted failures that were races in the bench. EN set low in its declaration gave no event, so nothing was reset until the first clock edge and CLEAR read unknown. A check 5 ns after a rising edge of CLK expected a pump edge that EN had cut 1 ns after that edge. The check that BELOW is low before the first evaluation read it at the falling edge of CLK, 1 ns after EN fell and before the model's latch had cleared. EN now starts unknown and falls at 1 ns, the reference takes EN at the time of its check, and BELOW is checked at the rising edges of CLK, where the pump gate closes.
