@@ -57,8 +57,11 @@ commit is named; a run named "signoff sim" is one bench at one corner, as given.
        passed. Since R3.5 it also clears the comparator's SR latch until that evaluation.
      - Project row ready_level (sequence.vout_at_ready, at least 3.8 V) at tt in the sign-off
        run, after a 2 us and a 10 us disable at 5 uA. The RTL test tests/test_pulse_skip.py
-       holds BELOW high through a disable and runs 20 us with BELOW low. The logic bench
-       around the model is not built yet and is listed in signoff/pending.
+       holds BELOW high through a disable and runs 20 us with BELOW low. Row logic_bench
+       (logic.failures) runs pulse_skip around the model, as RTL and as its synthesised
+       netlist, with BELOW held low across re-enables, disables of 2 and 10 us that start on a
+       skipped cycle, and 20 us with VREF at 0 V. The planted fault inverted_decision must fail
+       the same row.
    * - DR5
      - Narrow divider units give about 35 mV of ratio error at 3 sigma.
      - minor
@@ -89,8 +92,9 @@ commit is named; a run named "signoff sim" is one bench at one corner, as given.
      - EN must be held low while VDD ramps and until VREF is valid (README and datasheet). Every
        flop and latch of pulse_skip clears on EN low.
      - tests/test_pulse_skip.py starts every flop unknown and checks that EN low gives every
-       output a known level, on the RTL and on the synthesised netlist. The reset test in
-       the sign-off run comes with the logic bench and is listed in signoff/pending.
+       output a known level, on the RTL and on the synthesised netlist. Row logic_reset
+       (logic.unknown_outputs) does the same in the sign-off run, with CLK unknown, running
+       from high and running from low.
    * - R2.1
      - The mean output, ripple and efficiency rows call for extracted transistors, yet a
        configuration of kind models judges schematic pump_stage and gate_boost, so wiring
@@ -143,7 +147,8 @@ commit is named; a run named "signoff sim" is one bench at one corner, as given.
      - Project rows no_reference_edges and no_reference_ready (VREF at 0 V, 5 uA, at most 0 each)
        at every corner of the sign-off run. Before the fix the same bench gave 15, 29 and 7 pump
        edges and one READY rise at tt, ss_cold and ff_hot. The logic tests cover unresolved
-       evaluations, with and without a held decision.
+       evaluations, with and without a held decision. Row logic_bench runs the model's
+       comparator unresolved after enable, with its latch powered up at "below".
    * - R3.6
      - With the well at or above the source, start-up at ss_cold would miss 12 us with the PMOS
        gate on the stage input.

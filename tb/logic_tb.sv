@@ -197,6 +197,7 @@ module logic_tb #(
     $display("pump_edges = %0d", pump_edges);
     $display("ready_rises = %0d", ready_rises);
     if (with_ready && ready_rises > 0) begin
+      $display("ready_after_us = %.3f", ready_after / 1000);
       $display("vout_at_ready = %.4f", vout_at_ready);
       $display("vout_lowest = %.4f", vout_lowest);
       $display("vout_highest = %.4f", vout_highest);
@@ -230,7 +231,6 @@ module logic_tb #(
       #30us;
       if (pump_edges == 0)
         fail("no pump edge in 30 us of regulation");
-      $display("ready_after_us = %.3f", ready_after / 1000);
       report(1'b1);
 
     end else if (test_case == "enable_phase") begin

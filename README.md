@@ -128,6 +128,31 @@ From `make model` (the model bench at each corner) on commit MODEL_COMMIT, schem
 |---|---|---|---|
 TABLE
 
+### Logic bench
+
+The logic bench runs pulse_skip in Icarus around the behavioural model of the macro, once as RTL and once as the synthesised netlist on the kit's functional cell models with a unit delay on every flop. The model takes its typical parameters, since no analog corner bears on the logic's function. A reference of the loop predicts CLKP and READY at each rising edge of CLK from the comparator's decision, and every case checks the following:
+
+- CLKP and READY follow the reference at every rising edge of CLK.
+- BELOW is low at every rising edge of CLK from the fall of EN until the first evaluation after enable.
+- Each pulse of CLKC and CLKP starts with a rising edge of CLK and lasts its high time, unless EN cuts it.
+- CLKC, CLKP, READY and CLEAR are never unknown once EN has been low.
+- READY rises only with the model's output at 3.8 V or more, and the output stays within 3.8 to 4.2 V while READY is high.
+
+| Case | Sequence |
+|---|---|
+| regulation_0u, regulation_5u | enable from 0 V at 0 and 5 uA, READY within 40 us, then 30 us of regulation with at least one pump edge |
+| enable_phase | at 5 uA, EN rises 0, 1, 13, 25, 49, 50, 51, 75 and 99 ns after a rising edge of CLK, READY within 12 us each time, then a 3 us disable |
+| reenable_below_low | at 5 uA, three disables of 2 us that start just after a decision to pump, each followed by re-enable (review case DR4) |
+| disable_on_skip | at 5 uA, disables of 2 us and 10 us that start on a skipped cycle, each followed by re-enable (DR4) |
+| no_reference | VREF at 0 V, 5 uA, two enables of 20 us with no pump edge and no rise of READY (DR4) |
+| unresolved | VREF at 0 V with the comparator's latch powered up at "below", enables of 10 us with no pump edge and no rise of READY (R3.5) |
+
+The reset test starts with every flop and latch of pulse_skip unknown, EN and BELOW unknown, and CLK unknown, running from high or running from low. It counts every unknown output from the fall of EN on, with BELOW unknown, high and low while EN is low, and then after enable. A case also fails if no output was unknown before EN fell, since it would then prove nothing.
+
+The model's comparator clears its latch on CLEAR and holds no StrongARM decision through a disable, so a CLEAR released too early does not show around it. The RTL test (tests/test_pulse_skip.py), whose scripted comparator holds its decision through a disable, covers that case.
+
+RESULTS_PLACEHOLDER
+
 ## Use
 
 The main bench, the whole macro in steady state at 5 uA at the typical corner:
@@ -145,6 +170,10 @@ Runs outside CI, whose results are recorded below:
     make idle-share          # each block's share of the no-load supply current at tt and ff_hot
     make model               # the model bench at tt, ss_cold and ff_hot, in build/model
 
+The logic bench and the reset test on their own, in build/logic:
+
+    make logic
+
 The project needs `signoff`, the sign-off tool installed on this kind of machine, besides ngspice, Yosys, Icarus Verilog and the sky130A PDK under `$PDK_ROOT`. `signoff run signoff/agrafe_pump.toml` runs every bench at the typical, slow-cold and fast-hot corners, with mismatch where the specification asks for it, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. `.ci/run` builds everything, runs the tests and the sign-off, and prints the time of each bench.
 
 ## Layout of the repository
@@ -154,7 +183,8 @@ The project needs `signoff`, the sign-off tool installed on this kind of machine
 | cells/ | one SPICE subcircuit a block, and the levels above (pump_core, agrafe_pump) |
 | rtl/ | pulse_skip in SystemVerilog |
 | models/ | the behavioural model in real-number SystemVerilog |
-| scripts/ | synthesis, the netlist converter, the measurement of the whole-macro benches, the model bench, the corner and supply-share runs |
+| tb/ | the logic bench around the model and the reset test, in SystemVerilog |
+| scripts/ | synthesis, the netlist converter, the measurement of the whole-macro benches, the model bench, the logic bench, the corner and supply-share runs |
 | benches/ | ngspice decks, and in model/ the model bench's own decks and its Icarus sweep |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tests, their inputs (cases/) and the planted faults (faults/) |
