@@ -151,7 +151,18 @@ The reset test starts with every flop and latch of pulse_skip unknown, EN and BE
 
 The model's comparator clears its latch on CLEAR and holds no StrongARM decision through a disable, so a CLEAR released too early does not show around it. The RTL test (tests/test_pulse_skip.py), whose scripted comparator holds its decision through a disable, covers that case.
 
-RESULTS_PLACEHOLDER
+`signoff sim signoff/agrafe_pump.toml logic --corner tt` on commit ebb371d gave no failure and no unknown output in any case, on the RTL and on the synthesised netlist. The bench ran in about a second. The figures below are the model's, with its default parameters (Voc 5.4 V, Rout 48 kOhm, 12.5 MOhm divider).
+
+| Figure | RTL | Synthesised netlist |
+|---|---|---|
+| failures, every case | 0 | 0 |
+| unknown outputs, every case | 0 | 0 |
+| EN to READY at 0 and 5 uA (us) | 2.89, 3.09 | 2.99, 3.19 |
+| Lowest output at a rise of READY (V) | 4.001 | 4.011 |
+| Output while READY is high, lowest to highest (V) | 3.988 to 4.098 | 3.987 to 4.098 |
+| Pump edges with VREF at 0 V | 0 | 0 |
+
+On a copy with the planted fault inverted_decision applied and `make` run, the same command gave 11,813 failures. With the inverted decision the RTL never pumps with VREF present and pumps on every cycle without it, and on the synthesised netlist READY rose with the output at 0.13 V.
 
 ## Use
 
