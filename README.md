@@ -130,7 +130,7 @@ TABLE
 
 ### Logic bench
 
-The logic bench runs pulse_skip in Icarus around the behavioural model of the macro, once as RTL and once as the synthesised netlist on the kit's functional cell models with a unit delay on every flop. The model takes its typical parameters, since no analog corner bears on the logic's function. A reference of the loop predicts CLKP and READY at each rising edge of CLK from the comparator's decision, and every case checks the following:
+The logic bench runs pulse_skip in Icarus around the behavioural model of the macro, once as RTL and once as the synthesised netlist on the kit's functional cell models with a unit delay on every flop. The model runs with its default parameters, not those fitted at a corner, since no analog corner bears on the logic's function. A reference of the loop predicts CLKP and READY at each rising edge of CLK from the comparator's decision, and every case checks the following:
 
 - CLKP and READY follow the reference at every rising edge of CLK.
 - BELOW is low at every rising edge of CLK from the fall of EN until the first evaluation after enable.
