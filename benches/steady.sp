@@ -20,14 +20,14 @@ Iload vout 0 {iload}
 Cready ready 0 5f
 
 * NEAR REGULATION
-* The stage and flying nodes start at their resting values, so the first burst is already a
-* regulated one. The well rails start a little under the flying-node peaks, where their doublers hold them.
+* VOUT and V1 start near their regulated levels, so the first burst is already a regulated one.
+* The stage, flying and well nodes take their operating point under them. With the well rails
+* preset too and every pump cell extracted, the operating point at tt failed every stepping
+* method and fell back to a transient one that drops the presets.
 .ic v(vout)=4.0 v(xdut.v1)={(4.0 + vdd)/2 + 0.05}
-.ic v(xdut.xcore.wr1)={1.9*vdd} v(xdut.xcore.wr2)={(4.0 + vdd)/2 + 0.05 + 0.9*vdd}
 
 * With an extracted cell, whose transistor terminals come in the layout's order, the operating
-* point can fail every default stepping method and fall back to a transient one that drops the
-* presets, so it gets more iterations and gmin steps.
+* point can fail every default stepping method, so it gets more iterations and gmin steps.
 .option itl1=1000 gminsteps=50
 
 .param tstop = {iload < 1e-6 ? 40u : 10u}

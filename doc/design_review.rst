@@ -5,9 +5,10 @@ The plan was reviewed before any circuit existed, by reviewers who had only the 
 the plan and worked failing cases through it by hand. A second reading of the plan and the
 requirements added case R2.1. Each row below names the failing case, its severity, what was done,
 and the bench, row or run that covers it. Figures are from the schematic with estimated wire
-loads and, from R3.1 on, with the parasitic bipolars in every bench. A run named "sign-off" is the
-`signoff run signoff/agrafe_pump.toml` of the CI run of commit 0cfb1cf on 2026-12-23 unless another
-commit is named; a run named "signoff sim" is one bench at one corner, as given.
+loads and, from R3.1 on, with the parasitic bipolars in every bench, except where a row names the
+extracted cells. A run named "sign-off" is the `signoff run signoff/agrafe_pump.toml` of the CI run
+of commit 0cfb1cf on 2026-12-23 unless another commit is named; a run named "signoff sim" is one
+bench at one corner, as given.
 
 .. list-table::
    :header-rows: 1
@@ -101,10 +102,16 @@ commit is named; a run named "signoff sim" is one bench at one corner, as given.
        capacitance on the 80 fF boost nodes could cost gate drive at ss_cold unseen, and a
        layout fault has no LVS to catch it.
      - serious
-     - Not built yet. When pump_stage, gate_boost, pgate_boost and well_boost are drawn, they get
-       configurations of kind analog (DRC, LVS, extraction), and their extracted netlists
-       replace the schematics in every bench at every corner.
-     - Listed in signoff/pending until the layout exists.
+     - pump_stage, gate_boost, pgate_boost and well_boost are drawn in Magic Tcl. Each has a
+       configuration of kind analog (DRC, LVS, capacitance extraction, one row of its own), and
+       its extracted netlist replaces the schematic in every bench at every corner, mismatch
+       included. The boosted NMOS gate at ss_cold reads 1.29 V above VIN on the extracted
+       gate_boost. Extraction raised the reverse share at tt from 0.81% (signoff sim with the
+       schematic pump_stage) to 1.45%. By a hand estimate about half of the rise is the
+       displacement current of the drawn coupling of each flying node to its switch terminals
+       (0.31 fF to INA, 0.45 fF to OUTA), and the rest was not traced.
+     - The sign-off and the four analog sign-offs of the CI run of commit CIRUN. The planted
+       layout fault layout_contact is caught by LVS in signoff/well_boost.toml.
 
    * - R3.1
      - The output PMOS drain junctions carried much of the delivered charge. With the n-well on

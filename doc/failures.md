@@ -156,3 +156,7 @@ The model deck first read the trip point 6.1 mV below VREF at tt, where the comp
 ## Logic bench flagged its own races
 
 The first clean runs counted failures that were races in the bench. EN set low in its declaration gave no event, so nothing was reset until the first clock edge and CLEAR read unknown. A check 5 ns after a rising edge of CLK expected a pump edge that EN had cut 1 ns after that edge. The check that BELOW is low before the first evaluation read it at the falling edge of CLK, 1 ns after EN fell and before the model's latch had cleared. EN now starts unknown and falls at 1 ns, the reference takes EN at the time of its check, and BELOW is checked at the rising edges of CLK, where the pump gate closes.
+
+## Steady bench lost its presets at tt with every cell extracted
+
+In the first sign-off with all four pump cells extracted, the operating point of the steady bench failed at tt for the nominal runs at 0 and 5 uA, and ngspice fell back to a transient one. VOUT started at 0.98 V and -0.24 V, the measurement refused both runs, and the model bench, which runs the same deck, refused its figure at tt. The mismatch samples and the other corners held their presets. The well rails are no longer preset, only VOUT and V1, and the operating point then converges at tt, ss_cold and ff_hot and in the samples tried.
