@@ -1,7 +1,7 @@
 BUILD := build
 KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all layout layout-png logic flow test signoff model reversion-corners crossings idle-share clean
+.PHONY: all layout layout-png datasheet-plots logic flow test signoff model reversion-corners crossings idle-share clean
 
 LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -43,6 +43,12 @@ logic: $(BUILD)/pulse_skip.json
 # The stock OpenROAD flow places and routes the synthesised netlist, outside the sign-off.
 flow: $(BUILD)/pulse_skip.spice
 	python3 scripts/flow.py --out $(BUILD)/flow
+
+# DATASHEET PLOTS
+# From the sign-off run in build/signoff, outside CI. matplotlib must be importable by PLOT_PYTHON.
+PLOT_PYTHON ?= python3
+datasheet-plots:
+	$(PLOT_PYTHON) scripts/datasheet_plots.py $(BUILD)/signoff/agrafe_pump/spec --out doc
 
 # CHECKS
 test: all

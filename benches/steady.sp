@@ -26,9 +26,12 @@ Cready ready 0 5f
 * method and fell back to a transient one that drops the presets.
 .ic v(vout)=4.0 v(xdut.v1)={(4.0 + vdd)/2 + 0.05}
 
-* With an extracted cell, whose transistor terminals come in the layout's order, the operating
-* point can fail every default stepping method, so it gets more iterations and gmin steps.
-.option itl1=1000 gminsteps=50
+* With the cells extracted, whose transistor terminals come in the layout's order, the operating
+* point failed every stepping method at tt with the well rails preset, and at ss_cold in one
+* mismatch sample without them, so it gets more iterations, gmin steps and gmin at 1e-10. With
+* that gmin it held its presets in all 69 runs of the sign-off, and in the pump core bench at tt
+* the same gmin moved the input charge per cycle by 1.4%.
+.option itl1=1000 gminsteps=50 gmin=1e-10
 
 .param tstop = {iload < 1e-6 ? 40u : 10u}
 .tran 5n {tstop}

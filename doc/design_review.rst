@@ -110,8 +110,10 @@ bench at one corner, as given.
        schematic pump_stage) to 1.45%. By a hand estimate about half of the rise is the
        displacement current of the drawn coupling of each flying node to its switch terminals
        (0.31 fF to INA, 0.45 fF to OUTA), and the rest was not traced.
-     - The sign-off and the four analog sign-offs of the CI run of commit CIRUN. The planted
-       layout fault layout_contact is caught by LVS in signoff/well_boost.toml.
+     - The four analog sign-offs of a CI run of commit 74a6013, and the whole-macro sign-off
+       of the CI run named in the README. signoff sim reversion at tt for the two reverse
+       shares. The planted layout fault layout_contact is caught by LVS in
+       signoff/well_boost.toml.
 
    * - R3.1
      - The output PMOS drain junctions carried much of the delivered charge. With the n-well on

@@ -149,7 +149,7 @@ The pump stage and its three auxiliary doublers are drawn by one Magic Tcl scrip
 
 Each drawn cell has a configuration of kind analog (signoff/CELL.toml) with DRC in the kit's KLayout deck and Magic's full rules, LVS against its schematic, capacitance extraction, and one row of its own from a short bench of the cell between its real neighbours at tt, ss_cold and ff_hot. The models configuration carries each cell's layout key, so every bench of the whole macro simulates the extracted netlists, mismatch runs included. The deep n-well to substrate diodes and the parasitic bipolars are not extracted devices and stay in pump_core, at the cells' ports.
 
-The figures in this table come from the analog sign-off runs of the CI run of commit CIRUN.
+The figures in this table come from the four analog sign-offs (`signoff run signoff/CELL.toml`) of a CI run of commit 74a6013, which was stopped during the whole-macro sign-off after these had passed.
 
 | Cell | Area (um2) | Extracted wiring (fF) | Own row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|

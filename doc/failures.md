@@ -159,4 +159,4 @@ The first clean runs counted failures that were races in the bench. EN set low i
 
 ## Steady bench lost its presets at tt with every cell extracted
 
-In the first sign-off with all four pump cells extracted, the operating point of the steady bench failed at tt for the nominal runs at 0 and 5 uA, and ngspice fell back to a transient one. VOUT started at 0.98 V and -0.24 V, the measurement refused both runs, and the model bench, which runs the same deck, refused its figure at tt. The mismatch samples and the other corners held their presets. The well rails are no longer preset, only VOUT and V1, and the operating point then converges at tt, ss_cold and ff_hot and in the samples tried.
+In the first sign-off with all four pump cells extracted, the operating point of the steady bench failed at tt for the nominal runs at 0 and 5 uA, and ngspice fell back to a transient one. VOUT started at 0.98 V and -0.24 V, the measurement refused both runs, and the model bench, which runs the same deck, refused its figure at tt. The mismatch samples and the other corners held their presets. The well rails are no longer preset, only VOUT and V1. A second sign-off then lost the presets in mismatch sample 3 at ss_cold, at both loads, so the bench also sets gmin to 1e-10. With that the operating point held its presets in all 69 steady runs of the sign-off, checked with runs cut to 0.1 us.
