@@ -36,31 +36,38 @@ EN must be held low while VDD ramps and until VREF is valid. The macro has no po
 
 ## Results
 
-Every figure in this section comes from the CI run of commit 0cfb1cf on 2026-12-23 (`signoff run signoff/agrafe_pump.toml` on a clean clone), simulated on the schematic with estimated wire loads and with the kit's vertical PNP and NPN at every drain of the pump, not on an extracted layout. Mean output is the 3-sigma span of 10 mismatch samples; the other figures are nominal.
+Every figure in this table comes from the CI run of commit 30aa018 on 2026-12-23 (`signoff run signoff/agrafe_pump.toml` on a clean clone). pump_stage, gate_boost, pgate_boost and well_boost are simulated from their extracted layouts (capacitance only), the clock driver, comparator, divider and logic from their SPICE netlists with estimated wire loads, and the kit's vertical PNP and NPN sit at every drain of the pump. The netlist column is signoff's own label, which reads schematic while any block of the run stays schematic; the four pump cells are extracted in every row. A range is the least and greatest over the nominal run and the mismatch samples, and the model rows come from the model bench of the same run.
 
-| Figure | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Mean VOUT at 0 uA, 3 sigma (V) | 3.8 to 4.2 | 3.955 to 4.089 | 3.929 to 4.077 | 3.974 to 4.102 |
-| Mean VOUT at 5 uA, 3 sigma (V) | 3.8 to 4.2 | 3.927 to 4.067 | 3.901 to 4.067 | 3.957 to 4.082 |
-| Ripple at 0, 2.5 and 5 uA (mV) | at most 150 | 72, 66, 73 | 41, 40, 57 | 101, 100, 100 |
-| Efficiency at 5 uA (%) | at least 35 (50 stretch at tt) | 55.7 | 58.0 | 46.6 |
-| No-load supply current (uA) | at most 6 at tt | 3.27 | 2.85 | 4.72 |
-| Start-up, EN to first skipped cycle at 5 uA (us) | at most 12 | 3.61 | 5.71 | 2.61 |
-| VOUT settled after start-up at 5 uA (V) | 3.8 to 4.2 | 4.004 | 3.986 | 4.024 |
-| Reverse charge, worst main switch (%) | at most 2 at tt | 0.62 | | |
-| Divider current at 4.2 V (uA) | at most 0.5 | 0.336 | 0.292 | 0.396 |
-| Sequence windows, mean VOUT (V) | 3.8 to 4.2 at tt | 3.999 to 4.019 | | |
-| VOUT when READY rises (V) | at least 3.8 at tt | 4.000 to 4.020 | | |
-| Pump edges and READY rises with VREF at 0 V | none | 0, 0 | 0, 0 | 0, 0 |
-| Mean VOUT at 1.62, 1.98 and 1.62 V, 5 uA (V) | 3.8 to 4.2 at ss_cold | | 3.984, 4.007, 3.989 | |
+| Row | Limit | tt | ss_cold | ff_hot | Margin | Netlist |
+|---|---|---|---|---|---|---|
+| Mean output voltage, 0 to 5 uA, with mismatch | 3.8 to 4.2 V | 3.938 to 4.122 | 3.919 to 4.139 | 3.952 to 4.122 | 0.0614 V | schematic |
+| Output ripple peak to peak, 0 to 5 uA | <= 150 mV | 68.53 to 72.94 | 52.65 to 68.65 | 99.85 to 109 | 41 mV | schematic |
+| Power conversion efficiency at 5 uA | >= 35 % | 55.25 | 54.92 | 44.33 | 9.33 % | schematic |
+| Supply current with no load, regulating | <= 6 uA | 3.416 |  |  | 2.58 uA | schematic |
+| Enable to the first skipped clock cycle at 5 uA | <= 12 us | 3.605 | 5.506 | 2.605 | 6.49 us | schematic |
+| Reverse charge through the main switches, share of forward charge per cycle, pumping every cycle at 5 uA | <= 2 % | 1.448 |  |  | 0.552 % | schematic |
+| Output divider current at 4.2 V | <= 0.5 uA | 0.3362 | 0.2924 | 0.3955 | 0.104 uA | schematic |
+| Whole circuit from enable regulates at 5 uA, every corner | 3.8 to 4.2 V | 4.003 | 3.986 | 4.023 | 0.177 V | schematic |
+| Whole circuit through enable, load steps, disable and re-enable, mean output in each steady window | 3.8 to 4.2 V | 4.002 to 4.02 |  |  | 0.18 V | schematic |
+| Behavioural model against the transistors, mean output at 5 uA | <= 3 % | 0.2026 | 0.9677 | 0.2414 | 2.03 % | schematic |
+| Failures of the self-checking logic bench around the model | <= 0  | 0 |  |  | 0  | configured |
+| Unknown outputs after reset in Icarus | <= 0  | 0 |  |  | 0  | configured |
+| Worst setup slack of the routed logic at the slow and fast corners, 5% derate | >= 0 ns | 27.92 |  |  | 27.9 ns | configured |
+| Worst hold slack of the routed logic at the slow and fast corners, 5% derate | >= 0 ns | 0.18 |  |  | 0.18 ns | configured |
+| Routing violations of the logic | <= 0  | 0 |  |  | 0  | configured |
+| Power conversion efficiency at 5 uA, typical (stretch) | >= 50 % | 55.25 |  |  | 5.25 % | schematic |
+| Output when READY rises after enable and after each re-enable | >= 3.8 V | 4.013 to 4.029 |  |  | 0.213 V | schematic |
+| Level of a phase that must have finished falling when the next edge starts | <= 10 % | 2.233 | 0.3099 | 2.579 | 7.42 % | schematic |
+| Level of a phase that must have finished rising when the next edge starts | >= 90 % | 95.05 | 99.62 | 99.68 | 5.05 % | schematic |
+| CLKP rising to the last edge of the sequence | <= 14 ns | 5.955 | 7.563 | 3.731 | 6.44 ns | schematic |
+| CLKP falling to the last edge of the sequence | <= 14 ns | 6.07 | 7.654 | 3.772 | 6.35 ns | schematic |
+| Comparator trip point against VREF through the divider, kickback and clocking included | -10 to 10 mV | -2.139 | -2.46 | -2.141 | 7.54 mV | schematic |
+| Pump edges after enable with VREF at 0 V, 5 uA | <= 0  | 0 | 0 | 0 | 0  | schematic |
+| READY rises after enable with VREF at 0 V, 5 uA | <= 0  | 0 | 0 | 0 | 0  | schematic |
+| Mean output in each steady window of a supply step up by 0.36 V and back, at 5 uA | 3.8 to 4.2 V |  | 3.983 to 4.005 |  | 0.183 V | schematic |
+| Behavioural model with parameters from the block benches, mean output at 5 uA | 3.8 to 4.2 V | 3.993 | 3.978 | 4.009 | 0.178 V | schematic |
 
-The no-load supply current at ss_cold and ff_hot is printed, not judged. The logic bench and the layout of the auxiliary doublers are not built yet, so those rows and items are open in `signoff/pending`.
-
-The parasitic bipolars take almost nothing. The PNP substrate current stays within 0.22% of the current delivered to the output (load and divider) at every corner and load, and its mean is at the resolution of the measurement, set by the displacement current of the collector junctions. A PMOS drain rises at most 0.14 V above its well rail (ss_cold), also at the first lift after a full no-load skip, and at most 0.37 V once, at the first lift after the supply steps from 1.62 to 1.98 V. From READY on the start-up bench shows the drains at most 0.14 V above their rails. A flying node drops up to 0.76 V below its p-well between the fall of its phase and the rise of its boosted gate, and the NPN then recharges it from the stage input, where that charge comes from anyway. At the end of start-up the well rails stand 1.44 V (ss_cold) to 1.83 V (ff_hot) above their stage inputs, the boosted NMOS gates 1.33 to 1.88 V above them, and the PMOS gates reach 1.52 to 1.90 V below their stage outputs.
-
-In the loaded steady runs the largest gate voltage on a g5v0d10v5 device was 2.73 V, the largest drain-source voltage 2.15 V, and the largest voltage across a MIM capacitor 3.15 V. The no-load runs show up to 3.91 V of gate voltage and 4.59 V across a well_boost capacitor before their first burst, where the doubler nodes still sit at the operating point's levels, which no capacitor pins. The start-up bench's operating point, with EN low, converged only through ngspice's transient fallback, which signoff notes.
-
-The sign-off took 3128 s on 8 cores in that run, with other simulations sharing the machine, over the 30 minutes aimed at. The 69 steady runs took 18,236 CPU seconds, the sequence run 833 s and the supply-step run 448 s.
+The rows, the analog sign-offs of the drawn cells and the planted faults are in that run's log. doc/datasheet.md gives the same table with margins. The figures further down this README that name an earlier commit were simulated on the schematic, before the cells were drawn.
 
 ### Supply current by block
 

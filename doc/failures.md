@@ -160,3 +160,7 @@ The first clean runs counted failures that were races in the bench. EN set low i
 ## Steady bench lost its presets at tt with every cell extracted
 
 In the first sign-off with all four pump cells extracted, the operating point of the steady bench failed at tt for the nominal runs at 0 and 5 uA, and ngspice fell back to a transient one. VOUT started at 0.98 V and -0.24 V, the measurement refused both runs, and the model bench, which runs the same deck, refused its figure at tt. The mismatch samples and the other corners held their presets. The well rails are no longer preset, only VOUT and V1. A second sign-off then lost the presets in mismatch sample 3 at ss_cold, at both loads, so the bench also sets gmin to 1e-10. With that the operating point held its presets in all 69 steady runs of the sign-off, checked with runs cut to 0.1 us.
+
+## Well rails start at their operating point in the steady bench
+
+Without the well-rail presets, the rails of the no-load steady runs start at their DC operating point, which stands for an endless skip, and each single-cycle burst recharges them only in part. In the sign-off of commit 30aa018 a PMOS drain therefore stood up to 0.90 V above its rail inside the measured window (ss_cold, no load, mismatch sample 2), where the runs with the rails preset gave at most 0.19 V, and the PNP substrate share of the no-load runs read down to -6% from the displacement current of the charging rails. These figures have no row and describe the start of the bench, not the macro after a skip of some microseconds. The rails should be preset again, together with gmin at 1e-10, which held the presets at tt and in mismatch samples 1 to 3 at ss_cold; a sweep of all 69 runs with that combination was not made. The item stays open in `signoff/pending` as steady_rail_start.
