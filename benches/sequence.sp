@@ -22,15 +22,17 @@ Fload vout 0 Vsense 1
 Iload 0 load_sense PWL(0 0 {tstep} 0 {tstep + 10n} 5u {tback} 5u {tback + 10n} 0)
 
 * SCHEDULE
-* The first disable starts 25 ns after a CLK falling edge that follows a skipped cycle.
-.param tstep = 24u
+* No load until READY and one ripple period after it (bursts near 7 and 16 us at tt), 5 uA from
+* tstep, and back to no load at tback for one more period (bursts near 55, 64 and 73 us at tt).
+* The first disable starts 20 ns after a rising CLK edge that passed no pump edge.
+.param tstep = 20u
 .param toff1 = {toff1_start}
 .param ton1 = {toff1_start + 2u}
-.param toff2 = 38.025u
-.param ton2 = 48.025u
-.param tback = 60u
-.param tstop = 84u
-.param toff1_start = 30.025u
+.param toff2 = 34.025u
+.param ton2 = 44.025u
+.param tback = 54u
+.param tstop = 78u
+.param toff1_start = 26.025u
 Ven en_source 0 PWL(0 0 0.5u 0 0.501u {vdd} {toff1} {vdd} {toff1 + 1n} 0 {ton1} 0 {ton1 + 1n} {vdd}
 + {toff2} {vdd} {toff2 + 1n} 0 {ton2} 0 {ton2 + 1n} {vdd})
 

@@ -22,7 +22,9 @@ Cload vout 0 40p
 Bload vout 0 I={iload * min(1, max(v(vout), 0) / 0.2)}
 Cready ready 0 5f
 
-.tran 5n 18u
+* READY comes at most 5.5 us after EN (ss_cold), so 15 us leaves 6.5 us of settled window
+* after the 2 us of settling, a dozen bursts or more at 5 uA.
+.tran 5n 15u
 
 .control
 set wr_singlescale

@@ -20,26 +20,40 @@ Iload vout 0 {iload}
 Cready ready 0 5f
 
 * NEAR REGULATION
-* VOUT and V1 start near their regulated levels, so the first burst is already a regulated one.
-* The stage, flying and well nodes take their operating point under them. With the well rails
-* preset too and every pump cell extracted, the operating point at tt failed every stepping
-* method and fell back to a transient one that drops the presets.
-.ic v(vout)=4.0 v(xdut.v1)={(4.0 + vdd)/2 + 0.05}
+* Every node of the pump core starts at the level where a burst leaves it when CLKP stops low,
+* so the first burst is already a regulated one: VOUT at 4.0 V and V1 near its regulated level,
+* each stage's A on its output and B on its input (stage 2 the other way round), the raised
+* NMOS gate and the lowered PMOS gate of each stage at the levels that their doublers reached
+* in the sign-off runs, and the well rails a little under the flying-node peaks. Left at the
+* operating point, which stands for an endless skip, both halves of each stage sat halfway and
+* the rails low, so the first burst lifted VOUT by 150 mV where later ones lift it by 100 mV
+* (ff_hot, no load), and a PMOS drain stood up to 0.90 V over its rail in the window.
+.param vop = 4.0 v1p = {(4.0 + vdd)/2 + 0.05}
+.ic v(vout)={vop} v(xdut.v1)={v1p}
+.ic v(xdut.xcore.f1a)={v1p} v(xdut.xcore.f1b)={vdd} v(xdut.xcore.g1a)={vdd} v(xdut.xcore.g1b)={1.78*vdd}
+.ic v(xdut.xcore.h1a)={v1p - 0.9*vdd} v(xdut.xcore.h1b)={v1p}
+.ic v(xdut.xcore.wr1)={1.9*vdd} v(xdut.xcore.w1a)={1.9*vdd} v(xdut.xcore.w1b)={vdd}
+.ic v(xdut.xcore.f2a)={v1p} v(xdut.xcore.f2b)={vop} v(xdut.xcore.g2a)={v1p + 0.8*vdd} v(xdut.xcore.g2b)={v1p}
+.ic v(xdut.xcore.h2a)={vop} v(xdut.xcore.h2b)={vop - 0.87*vdd}
+.ic v(xdut.xcore.wr2)={v1p + 0.9*vdd} v(xdut.xcore.w2a)={v1p} v(xdut.xcore.w2b)={v1p + 0.9*vdd}
 
-* With the cells extracted, whose transistor terminals come in the layout's order, the operating
-* point failed every stepping method at tt with the well rails preset, and at ss_cold in one
-* mismatch sample without them, so it gets more iterations, gmin steps and gmin at 1e-10. With
-* that gmin it held its presets in all 69 runs of the sign-off, and in the pump core bench at tt
-* the same gmin moved the input charge per cycle by 1.4%.
-.option itl1=1000 gminsteps=50 gmin=1e-10
+* With the cells extracted, whose transistor terminals come in the layout's order, ngspice's
+* stepped gmin failed at tt and in one mismatch sample at ss_cold, and the operating point fell
+* back to a transient one that drops the presets. Dynamic gmin stepping (gminsteps=1) held the
+* presets in all 69 runs of the sign-off (runs cut to 0.1 us). The minimum conductance stays at
+* its default: at 1e-10 S it raised the mean output at ss_cold and 5 uA by 32 mV and cut the
+* efficiency from 57.5% to 54.9%.
+.option itl1=1000 gminsteps=1
 
-.param tstop = {iload < 1e-6 ? 40u : 10u}
+* With no load the window is the first two ripple periods, and a period is at most 13 us
+* (ff_hot), so 30 us holds them with the first burst near 2.5 us.
+.param tstop = {iload < 1e-6 ? 30u : 10u}
 .tran 5n {tstop}
 
 .control
 set wr_singlescale
 set wr_vecnames
-save vdd clk en vref vout i(vvdd) xdut.clkp xdut.v1 xdut.pa xdut.pb xdut.qa xdut.qb xdut.ra xdut.rb xdut.fb
+save vdd clk en vref vout i(vvdd) xdut.clkc xdut.clkp xdut.v1 xdut.pa xdut.pb xdut.qa xdut.qb xdut.ra xdut.rb xdut.fb
 + xdut.xcore.f1a xdut.xcore.f1b xdut.xcore.g1a xdut.xcore.g1b xdut.xcore.h1a xdut.xcore.h1b xdut.xcore.wr1
 + xdut.xcore.f2a xdut.xcore.f2b xdut.xcore.g2a xdut.xcore.g2b xdut.xcore.h2a xdut.xcore.h2b xdut.xcore.wr2
 + xdut.xcore.w1a xdut.xcore.w1b xdut.xcore.w2a xdut.xcore.w2b @r.xdut.xdivider.xr1.rend1[i]
@@ -62,6 +76,7 @@ save vdd clk en vref vout i(vvdd) xdut.clkp xdut.v1 xdut.pa xdut.pb xdut.qa xdut
 run
 let ivdd = i(vvdd)
 let clkp = v(xdut.clkp)
+let clkc = v(xdut.clkc)
 let v1 = v(xdut.v1)
 let pa = v(xdut.pa)
 let pb = v(xdut.pb)
@@ -119,7 +134,7 @@ let s1_pw = v(vdd)
 let s1_dnw = v(vdd)
 let s2_pw = v(xdut.v1)
 let s2_dnw = v(xdut.v1)
-wrdata steady.dat clk clkp vout ivdd vdd v1 pa pb qa qb ra rb s1_a s1_b s1_ga s1_gb s1_ha s1_hb s1_wr s1_wa s1_wb
+wrdata steady.dat clk clkc clkp vout ivdd vdd v1 pa pb qa qb ra rb s1_a s1_b s1_ga s1_gb s1_ha s1_hb s1_wr s1_wa s1_wb
 + s2_a s2_b s2_ga s2_gb s2_ha s2_hb s2_wr s2_wa s2_wb fb vref s1_pw s1_dnw s2_pw s2_dnw isub idiv
 .endc
 .end

@@ -5,7 +5,8 @@ agrafe-pump supply step up and back down at one load
 * SUPPLY AND INPUTS
 * CLK and EN swing to the stepping supply, as the core logic that drives them would.
 .param vhigh = {vdd + 0.36}
-Vvdd vdd 0 PWL(0 {vdd} 12u {vdd} 13u {vhigh} 25u {vhigh} 26u {vdd} 38u {vdd})
+* Each level holds 9 us: 2 us to settle and 7 us of window, some ten bursts at 5 uA.
+Vvdd vdd 0 PWL(0 {vdd} 9u {vdd} 10u {vhigh} 19u {vhigh} 20u {vdd} 29u {vdd})
 Vclk clk_unit 0 PULSE(0 1 5n 1n 1n 49n 100n)
 Bclk clk_source 0 V=v(vdd)*v(clk_unit)
 Rclk clk_source clk 50
@@ -24,15 +25,20 @@ Iload vout 0 {iload}
 Cready ready 0 5f
 
 * NEAR REGULATION
-.ic v(vout)=4.0 v(xdut.v1)={(4.0 + vdd)/2 + 0.05}
-.ic v(xdut.xcore.wr1)={1.9*vdd} v(xdut.xcore.wr2)={(4.0 + vdd)/2 + 0.05 + 0.9*vdd}
+* Every node of the pump core starts where a burst leaves it, as in the steady bench.
+.param vop = 4.0 v1p = {(4.0 + vdd)/2 + 0.05}
+.ic v(vout)={vop} v(xdut.v1)={v1p}
+.ic v(xdut.xcore.f1a)={v1p} v(xdut.xcore.f1b)={vdd} v(xdut.xcore.g1a)={vdd} v(xdut.xcore.g1b)={1.78*vdd}
+.ic v(xdut.xcore.h1a)={v1p - 0.9*vdd} v(xdut.xcore.h1b)={v1p}
+.ic v(xdut.xcore.wr1)={1.9*vdd} v(xdut.xcore.w1a)={1.9*vdd} v(xdut.xcore.w1b)={vdd}
+.ic v(xdut.xcore.f2a)={v1p} v(xdut.xcore.f2b)={vop} v(xdut.xcore.g2a)={v1p + 0.8*vdd} v(xdut.xcore.g2b)={v1p}
+.ic v(xdut.xcore.h2a)={vop} v(xdut.xcore.h2b)={vop - 0.87*vdd}
+.ic v(xdut.xcore.wr2)={v1p + 0.9*vdd} v(xdut.xcore.w2a)={v1p} v(xdut.xcore.w2b)={v1p + 0.9*vdd}
 
-* With an extracted cell, whose transistor terminals come in the layout's order, the operating
-* point can fail every default stepping method and fall back to a transient one that drops the
-* presets, so it gets more iterations and gmin steps.
-.option itl1=1000 gminsteps=50
+* The operating point takes dynamic gmin stepping, as in the steady bench.
+.option itl1=1000 gminsteps=1
 
-.tran 5n 38u
+.tran 5n 29u
 
 .control
 set wr_singlescale

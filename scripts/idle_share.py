@@ -183,11 +183,11 @@ def configuration(text, deck, bench="steady", new=False):
 
 def shares(table, settle=0.0):
     """Mean supply current of each block and of the whole macro, uA, over whole ripple periods
-    from the second burst after settle, as the steady bench takes its no-load figures."""
+    from the first burst after settle, as the steady bench takes its no-load figures."""
     time = column(table, "time")
     vdd = column(table, "vdd")[0]
     start, stop, periods, regulating = ripple_window(
-        time, column(table, "clk"), column(table, "clkp"), CLOCK_LEVEL_SHARE * vdd, settle, skip=1)
+        time, column(table, "clk"), column(table, "clkp"), CLOCK_LEVEL_SHARE * vdd, settle)
     if not regulating:
         raise MeasureError("the pump never skips, so the run is not at no load")
     currents = {net: 1e6 * mean_between(time, column(table, f"share_{net}"), start, stop)

@@ -257,6 +257,33 @@ def substrate(table, iload, start, stop):
     }
 
 
+def decision_overlap(table, vdd, start, stop):
+    """How far the comparator's decisions in [start, stop] cross, mV of FB - VREF.
+
+    Each evaluation starts at a falling edge of CLKC, and it passed a pump cycle when a pump edge
+    follows within one clock period. A consistent comparator pumps at lower FB than any level
+    at which it skips, so the highest FB - VREF of a pumping evaluation, less the lowest of a
+    skipping one, is below zero; a positive figure is a decision made the wrong way by that much.
+    """
+    time = column(table, "time")
+    level = CLOCK_LEVEL_SHARE * vdd
+    period = clock_period(time, column(table, "clk"), level)
+    pump_edges = crossings(time, column(table, "clkp"), level)
+    fb, vref = column(table, "fb"), column(table, "vref")
+    pumped, skipped = [], []
+    for moment in crossings(time, column(table, "clkc"), level, rising=False):
+        if not start <= moment <= stop - period:
+            continue
+        offset = value_at(time, fb, moment) - value_at(time, vref, moment)
+        if any(moment < edge <= moment + period for edge in pump_edges):
+            pumped.append(offset)
+        else:
+            skipped.append(offset)
+    if not pumped or not skipped:
+        raise MeasureError("the window holds no pumping or no skipping evaluation")
+    return 1e3 * (max(pumped) - min(skipped))
+
+
 # BENCHES
 
 CLOCK_LEVEL_SHARE = 0.5
@@ -273,16 +300,16 @@ def check_preset(table):
 
 
 def steady(table, vdd, iload, settle):
-    """Figures over whole ripple periods from the second burst after settle.
+    """Figures over whole ripple periods from the first burst after settle.
 
-    The first burst is left out because it starts from the preset levels, not from the
-    previous burst.
+    The bench presets every pump-core node at the level where a burst leaves it, so the first
+    burst is already a regulated one.
     """
     check_preset(table)
     time = column(table, "time")
     level = CLOCK_LEVEL_SHARE * vdd
     start, stop, periods, regulating = ripple_window(
-        time, column(table, "clk"), column(table, "clkp"), level, settle, skip=1)
+        time, column(table, "clk"), column(table, "clkp"), level, settle)
     vout = column(table, "vout")
     supply = [-current for current in column(table, "ivdd")]
     vout_mean = mean_between(time, vout, start, stop)
@@ -301,9 +328,9 @@ def steady(table, vdd, iload, settle):
     figures.update(substrate(table, iload, start, stop))
     figures.update(junction_bias(table, start, stop))
     figures["fwd_first_lift"] = first_lift_bias(table, vdd, start, stop)
+    if regulating:
+        figures["decision_overlap_mv"] = decision_overlap(table, vdd, start, stop)
     figures.update(stress(table, time[0], time[-1]))
-    # The first burst starts from the operating point, where the gate and well doublers hold
-    # more than they do after a skip, so the MIM stress is also given over the window alone.
     figures["max_vmim_window"] = stress(table, start, stop)["max_vmim"]
     return figures
 

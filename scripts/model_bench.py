@@ -232,8 +232,8 @@ def read_sweep(path):
 def model_figures(series, load, vdd, settle=SETTLE_CYCLES, frequency=FREQUENCY):
     """Mean output, ripple and efficiency over whole ripple periods of the model.
 
-    The window runs from the second burst start after settle to the last burst start, as in
-    the steady bench.
+    The window runs from the second burst start after settle to the last burst start. The
+    model starts from its own initial state, not from a burst's, so its first burst is left out.
     """
     pumped = [row[0] for row in series]
     starts = [index for index in range(max(settle, 1), len(series))

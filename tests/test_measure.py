@@ -29,7 +29,7 @@ def square(t, high_from, high_to):
 
 def steady_table(stop=6e-6, step=1e-9, extra=None):
     count = int(round(stop / step)) + 1
-    table = {name: [] for name in ("time", "clk", "clkp", "vout", "ivdd", "vdd", "v1",
+    table = {name: [] for name in ("time", "clk", "clkc", "clkp", "vout", "ivdd", "vdd", "v1",
                                    "pa", "pb", "qa", "qb", "ra", "rb", "fb", "vref",
                                    "s1_pw", "s1_dnw", "s2_pw", "s2_dnw", "isub", "idiv")}
     for stage in (1, 2):
@@ -42,6 +42,7 @@ def steady_table(stop=6e-6, step=1e-9, extra=None):
         ripple = 2 * math.pi * t / (BURST * PERIOD)
         table["time"].append(t)
         table["clk"].append(square(t, 0.0, 50e-9))
+        table["clkc"].append(square(t, 10e-9, 52e-9))  # evaluates from 53 ns, 50 ns before a pump edge
         table["clkp"].append(square(t, 2e-9, 50e-9) if pumping else 0.0)
         table["vout"].append(4.0 + 0.03 * math.sin(ripple))
         table["ivdd"].append(-(10e-6 + 5e-6 * math.cos(ripple)))
@@ -98,6 +99,38 @@ def test_steady_known_signal():
     assert figures["efficiency_pct"] == pytest.approx(100 * 4.0 * 2e-6 / (VDD * 10e-6), rel=2e-3)
     assert figures["regulating"] == 1
     assert figures["ripple_periods"] >= 8
+
+
+def decision_fb(wrong_cycle=None):
+    """FB 2 mV under VREF in the period before each pump cycle and 10 mV over it otherwise; in
+    the period before wrong_cycle, 15 mV over it."""
+    def values(table):
+        levels = []
+        for t in table["time"]:
+            cycle = int(t // PERIOD) + 1  # the cycle that this period's evaluation decides
+            if cycle == wrong_cycle:
+                levels.append(1.215)
+            else:
+                levels.append(1.198 if cycle % BURST == 0 else 1.21)
+        return levels
+    return values
+
+
+def test_decision_overlap_known_answer():
+    table = steady_table(extra={"fb": decision_fb()})
+    assert measure.decision_overlap(table, VDD, 1e-6, 6e-6) == pytest.approx(-12.0, abs=0.1)
+
+
+def test_decision_overlap_finds_a_wrong_decision():
+    table = steady_table(extra={"fb": decision_fb(wrong_cycle=30)})
+    assert measure.decision_overlap(table, VDD, 1e-6, 6e-6) == pytest.approx(5.0, abs=0.1)
+
+
+def test_decision_overlap_needs_the_comparator_clock():
+    table = steady_table()
+    del table["clkc"]
+    with pytest.raises(measure.MeasureError):
+        measure.decision_overlap(table, VDD, 1e-6, 6e-6)
 
 
 def test_window_is_whole_ripple_periods():

@@ -123,7 +123,7 @@ CLEAR holds BELOW low, and an evaluation in which both VOUT ratio_div and VREF a
 | INPUT_THRESHOLD | input pair threshold for the unresolved evaluation | estimated, 0.45 V, not fitted |
 | VDD, VREF, ILOAD, COUT, FREQUENCY | conditions | corner, 1.2 V, sweep, 40 pF, 10 MHz |
 
-The `model` bench (`scripts/model_bench.py`) runs these decks on the netlists that signoff gives it, fits the parameters, sweeps the model in Icarus with the pulse_skip RTL at 0 to 5 uA in steps of 0.5 uA for 4000 clock periods, and runs the steady bench of the whole macro at 5 uA. Mean, ripple and efficiency are taken over whole ripple periods, from the second burst after 50 us, as in the steady bench. vout_error_pct compares the two mean outputs at 5 uA.
+The `model` bench (`scripts/model_bench.py`) runs these decks on the netlists that signoff gives it, fits the parameters, sweeps the model in Icarus with the pulse_skip RTL at 0 to 5 uA in steps of 0.5 uA for 4000 clock periods, and runs the steady bench of the whole macro at 5 uA. The model's mean, ripple and efficiency are taken over whole ripple periods from the second burst after 50 us, since the model starts from its own initial state. vout_error_pct compares the two mean outputs at 5 uA.
 
 The trip point is read 1 to 2.5 us after the comparator starts clocking, as the whole-macro benches see it. The kick of each StrongARM reset on the tap relaxes through the divider in about 15 us, and in long operation the trip point is about 2.5 mV higher at the tap (8 mV at the output, tt). The ramp moves the tap 3 mV a clock period, so each trip reading has a resolution of 3 mV at the tap and the printed hysteresis is no better than that.
 

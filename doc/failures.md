@@ -140,9 +140,6 @@ With the drawn cells extracted, the operating point of the well-rail cell bench 
 
 With every pump cell extracted, the steady bench at ff_hot with no load passed one pump cycle at 17.2 us while FB stood 8 mV above VREF, 14 mV with the kickback of that evaluation. The extra cycle lifted VOUT to 4.13 V and the ripple read 147 mV against 101 mV on the schematic. A 19 us run of the same bench with reltol at 1e-4 made that evaluation correctly and passed no extra cycle, and so did the default tolerance with the schematic pump_stage. The flipped decision therefore comes from the integration error at the default reltol of 1e-3 in the comparator's regeneration, not from the circuit. Every bench at reltol 1e-4 would take about 1.7 times as long (215 s against 128 s for that run), which the sign-off time does not allow, so the tolerance is unchanged and the item stays open in `signoff/pending`.
 
-## Pump charge read 7% low at coarse time steps
-
-
 ## Reset test read every output as unknown
 
 The first reset test counted every output as unknown at every check, on the RTL and on the synthesised netlist, while each output printed a known level. Icarus 13 returns 1 from `$isunknown` for any concatenation of nets, whatever their bits. The outputs are now gathered on one vector net, which `$isunknown` reads correctly, and a mutant whose READY flop lost its asynchronous clear gives unknown outputs as it should.
@@ -150,8 +147,6 @@ The first reset test counted every output as unknown at every check, on the RTL 
 ## Logic bench hung under the inverted decision
 
 The first logic bench waited for READY, or for a decision to pump, without a limit. Under the planted inverted decision with VREF present neither came, and the simulation never ended. Under the runner it would have stopped at the time-out, which counts as a crash and not as a caught fault. Every wait is now bounded to 200 clock cycles and counts a failure when it runs out.
-
-The model deck first read the trip point 6.1 mV below VREF at tt, where the comparator bench gives -2.1 mV. Both are right for their moment. Each reset of the StrongARM kicks the high-impedance tap by about 8 mV, and the tap's mean relaxes through the divider with its 5.5 us time constant, so the tap stands 8.1 mV above its DC value at the first evaluation after an operating point taken in evaluation, and 4.4 mV after 25 us of clocking (a 25 us run at tt with the tap held 5 mV above and below VREF). VREF recovers within 20 ns through its 10 kOhm and 2 pF and stands 0.8 mV high at each evaluation. The long-run trip point is therefore about -3.6 mV at tt. The comparator bench takes its rising trip at 3.75 us and its falling one at 11.65 us, from an operating point taken in reset, and averages two different states. The model deck reads the trip point 1 to 2.5 us after the comparator starts from an operating point in evaluation, as the whole-macro benches start, and the model then matches the 10 us transistor run within 0.2%. In long operation the output sits about 8 mV higher than the model says.
 
 ## Logic bench flagged its own races
 
@@ -163,4 +158,9 @@ In the first sign-off with all four pump cells extracted, the operating point of
 
 ## Well rails start at their operating point in the steady bench
 
-Without the well-rail presets, the rails of the no-load steady runs start at their DC operating point, which stands for an endless skip, and each single-cycle burst recharges them only in part. In the sign-off of commit 30aa018 a PMOS drain therefore stood up to 0.90 V above its rail inside the measured window (ss_cold, no load, mismatch sample 2), where the runs with the rails preset gave at most 0.19 V, and the PNP substrate share of the no-load runs read down to -6% from the displacement current of the charging rails. These figures have no row and describe the start of the bench, not the macro after a skip of some microseconds. The rails should be preset again, together with gmin at 1e-10, which held the presets at tt and in mismatch samples 1 to 3 at ss_cold; a sweep of all 69 runs with that combination was not made. The item stays open in `signoff/pending` as steady_rail_start.
+Without the well-rail presets, the rails of the no-load steady runs start at their DC operating point, which stands for an endless skip, and each single-cycle burst recharges them only in part. In the sign-off of commit 30aa018 a PMOS drain therefore stood up to 0.90 V above its rail inside the measured window (ss_cold, no load, mismatch sample 2), and the PNP substrate share of the no-load runs read down to -6% from the displacement current of the charging rails. The operating point also left both halves of each stage halfway between input and output and the boosted gates at their inputs, so that the first burst at ff_hot with no load lifted the output by 150 mV where later bursts lift it by 96 to 100 mV, and the window had to start at the second burst. The steady and supply-step benches now preset every node of the pump core where a burst leaves it (the flying nodes, the boosted NMOS and PMOS gates, the well rails and their doubler nodes). At ff_hot with no load the first burst then lifts the output by 99 mV against 96 mV for the next two, and the bursts come 11.7 and 12.2 us apart, so the window starts at the first burst and a no-load run of 30 us holds two ripple periods at ff_hot, where 40 us held one in six of the eleven ff_hot runs of that sign-off.
+
+## Minimum conductance of 1e-10 S moved the regulated output
+
+The gmin of 1e-10 S that had made the steady bench's operating point converge in every run shifted the figures themselves. At ss_cold and 5 uA the output at the start of each burst climbed from 3.952 to 4.010 V over 9 us instead of settling near 3.97 V, so the mean output read 4.014 V against 3.982 V with the default gmin, and the efficiency 54.9% against 57.5%; the same held with reltol at 1e-4, so it is no integration error. At ff_hot with no load it raised the supply current from 4.68 to 5.21 uA and the PMOS drain forward bias at the first lift after a skip from 0.14 to 0.60 V, since the junction conductance drains the well rails and boosted gates during a skip. Neither the parasitic bipolars nor the deep n-well diodes carry the shift: with either removed it stayed. The figures of the sign-off of commit 30aa018 were taken with it. The steady and supply-step benches now keep the default gmin and use dynamic gmin stepping (gminsteps=1), with which the operating point held the full presets in all 69 steady runs (runs cut to 0.1 us); stepped gmin with the default gmin failed at tt and in mismatch sample 3 at ss_cold, 200 steps failed in that sample too, and source stepping failed in six of the ten mismatch samples at ss_cold.
+
