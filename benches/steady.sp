@@ -45,9 +45,10 @@ Cready ready 0 5f
 * efficiency from 57.5% to 54.9%.
 .option itl1=1000 gminsteps=1
 
-* With no load the window is the first two ripple periods, and a period is at most 13 us
-* (ff_hot), so 30 us holds them with the first burst near 2.5 us.
-.param tstop = {iload < 1e-6 ? 30u : 10u}
+* With no load the window is the first two ripple periods. At ff_hot a period is 11 to 12.5 us,
+* and the first burst comes up to 5.7 us after the start in the mismatch samples, where 30 us
+* held one period in one sample of eleven; 32 us holds two.
+.param tstop = {iload < 1e-6 ? 32u : 10u}
 .tran 5n {tstop}
 
 .control

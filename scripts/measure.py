@@ -258,10 +258,11 @@ def substrate(table, iload, start, stop):
 
 
 def decision_overlap(table, vdd, start, stop):
-    """How far the comparator's decisions in [start, stop] cross, mV of FB - VREF.
+    """How far the comparator's decisions for the clock cycles in [start, stop] cross, mV of FB - VREF.
 
     Each evaluation starts at a falling edge of CLKC, and it passed a pump cycle when a pump edge
-    follows within one clock period. A consistent comparator pumps at lower FB than any level
+    follows within one clock period. The evaluations taken are those of the clock period before
+    start up to stop, so that the burst that opens the window counts. A consistent comparator pumps at lower FB than any level
     at which it skips, so the highest FB - VREF of a pumping evaluation, less the lowest of a
     skipping one, is below zero; a positive figure is a decision made the wrong way by that much.
     """
@@ -272,7 +273,7 @@ def decision_overlap(table, vdd, start, stop):
     fb, vref = column(table, "fb"), column(table, "vref")
     pumped, skipped = [], []
     for moment in crossings(time, column(table, "clkc"), level, rising=False):
-        if not start <= moment <= stop - period:
+        if not start - period <= moment <= min(stop, time[-1] - period):
             continue
         offset = value_at(time, fb, moment) - value_at(time, vref, moment)
         if any(moment < edge <= moment + period for edge in pump_edges):

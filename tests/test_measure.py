@@ -126,6 +126,13 @@ def test_decision_overlap_finds_a_wrong_decision():
     assert measure.decision_overlap(table, VDD, 1e-6, 6e-6) == pytest.approx(5.0, abs=0.1)
 
 
+def test_decision_overlap_counts_the_burst_that_opens_the_window():
+    # The window from 1.5 to 2.0 us holds one ripple period, and its only pumping evaluations
+    # come before 1.5 us and at 1.953 us.
+    table = steady_table(extra={"fb": decision_fb(wrong_cycle=15)})
+    assert measure.decision_overlap(table, VDD, 1.5e-6, 2.0e-6) == pytest.approx(5.0, abs=0.1)
+
+
 def test_decision_overlap_needs_the_comparator_clock():
     table = steady_table()
     del table["clkc"]
