@@ -82,11 +82,15 @@ bench at one corner, as given.
    * - DR8
      - The CPU plan undercounted the runs.
      - minor
-     - No-load steady runs preset V1 and the output near their regulated levels and run 40 us,
-       which holds two whole ripple periods after the first burst at every corner.
+     - Steady runs preset every node of the pump core where a burst leaves it, so the window
+       starts at the first burst, and no-load runs last 32 us, which held two to seven whole
+       ripple periods in every run. The start-up, sequence and supply-step runs hold only the
+       settling and windows that their figures need.
      - CI prints the time of each bench after the sign-off run. In the CI run of commit
-       2a19a69 the sign-off took 1679 s on 8 cores, of which the 69 steady runs took
-       9247 CPU seconds and the sequence run 528 s.
+       c2cc3c9, with the four pump cells extracted, the sign-off took 2127 s on 8 cores and
+       the whole CI 37 minutes; the 69 steady runs took 10263 CPU seconds and the sequence
+       run 592 s. The CI run of commit 30aa018, with 40 us no-load runs from the second
+       burst, had taken 2644 s and 45 minutes.
    * - DR9
      - With EN high while VDD ramps, the flags and READY start in any state.
      - minor

@@ -36,27 +36,28 @@ EN must be held low while VDD ramps and until VREF is valid. The macro has no po
 
 ## Results
 
-Every figure in this table comes from the CI run of commit 30aa018 on 2026-12-23 (`signoff run signoff/agrafe_pump.toml` on a clean clone). pump_stage, gate_boost, pgate_boost and well_boost are simulated from their extracted layouts (capacitance only), the clock driver, comparator, divider and logic from their SPICE netlists with estimated wire loads, and the kit's vertical PNP and NPN sit at every drain of the pump. The netlist column is signoff's own label, which reads schematic while any block of the run stays schematic; the four pump cells are extracted in every row. A range is the least and greatest over the nominal run and the mismatch samples, and the model rows come from the model bench of the same run.
+Every figure in this table comes from the CI run of commit c2cc3c9 on 2026-12-24 (`signoff run signoff/agrafe_pump.toml` on a clean clone). pump_stage, gate_boost, pgate_boost and well_boost are simulated from their extracted layouts (capacitance only), the clock driver, comparator, divider and logic from their SPICE netlists with estimated wire loads, and the kit's vertical PNP and NPN sit at every drain of the pump. The netlist column is signoff's own label, which reads schematic while any block of the run stays schematic; the four pump cells are extracted in every row. A range is the least and greatest over the nominal run and the mismatch samples, and the model rows come from the model bench of the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Margin | Netlist |
 |---|---|---|---|---|---|---|
-| Mean output voltage, 0 to 5 uA, with mismatch | 3.8 to 4.2 V | 3.938 to 4.122 | 3.919 to 4.139 | 3.952 to 4.122 | 0.0614 V | schematic |
-| Output ripple peak to peak, 0 to 5 uA | <= 150 mV | 68.53 to 72.94 | 52.65 to 68.65 | 99.85 to 109 | 41 mV | schematic |
-| Power conversion efficiency at 5 uA | >= 35 % | 55.25 | 54.92 | 44.33 | 9.33 % | schematic |
-| Supply current with no load, regulating | <= 6 uA | 3.416 |  |  | 2.58 uA | schematic |
+| Mean output voltage, 0 to 5 uA, with mismatch | 3.8 to 4.2 V | 3.921 to 4.092 | 3.895 to 4.09 | 3.952 to 4.1 | 0.0955 V | schematic |
+| Output ripple peak to peak, 0 to 5 uA | <= 150 mV | 70.8 to 75.21 | 42.41 to 51.51 | 105.2 to 109.8 | 40.2 mV | schematic |
+| Power conversion efficiency at 5 uA | >= 35 % | 54.68 | 57.49 | 46.22 | 11.2 % | schematic |
+| Supply current with no load, regulating | <= 6 uA | 3.375 |  |  | 2.63 uA | schematic |
 | Enable to the first skipped clock cycle at 5 uA | <= 12 us | 3.605 | 5.506 | 2.605 | 6.49 us | schematic |
 | Reverse charge through the main switches, share of forward charge per cycle, pumping every cycle at 5 uA | <= 2 % | 1.448 |  |  | 0.552 % | schematic |
 | Output divider current at 4.2 V | <= 0.5 uA | 0.3362 | 0.2924 | 0.3955 | 0.104 uA | schematic |
-| Whole circuit from enable regulates at 5 uA, every corner | 3.8 to 4.2 V | 4.003 | 3.986 | 4.023 | 0.177 V | schematic |
-| Whole circuit through enable, load steps, disable and re-enable, mean output in each steady window | 3.8 to 4.2 V | 4.002 to 4.02 |  |  | 0.18 V | schematic |
-| Behavioural model against the transistors, mean output at 5 uA | <= 3 % | 0.2026 | 0.9677 | 0.2414 | 2.03 % | schematic |
+| Whole circuit from enable regulates at 5 uA, every corner | 3.8 to 4.2 V | 4.003 | 3.985 | 4.024 | 0.176 V | schematic |
+| Whole circuit through enable, load steps, disable and re-enable, mean output in each steady window | 3.8 to 4.2 V | 4 to 4.02 |  |  | 0.18 V | schematic |
+| Behavioural model against the transistors, mean output at 5 uA | <= 3 % | 0.2082 | 0.09918 | 0.2297 | 2.77 % | schematic |
 | Failures of the self-checking logic bench around the model | <= 0  | 0 |  |  | 0  | configured |
 | Unknown outputs after reset in Icarus | <= 0  | 0 |  |  | 0  | configured |
 | Worst setup slack of the routed logic at the slow and fast corners, 5% derate | >= 0 ns | 27.92 |  |  | 27.9 ns | configured |
 | Worst hold slack of the routed logic at the slow and fast corners, 5% derate | >= 0 ns | 0.18 |  |  | 0.18 ns | configured |
 | Routing violations of the logic | <= 0  | 0 |  |  | 0  | configured |
-| Power conversion efficiency at 5 uA, typical (stretch) | >= 50 % | 55.25 |  |  | 5.25 % | schematic |
-| Output when READY rises after enable and after each re-enable | >= 3.8 V | 4.013 to 4.029 |  |  | 0.213 V | schematic |
+| Power conversion efficiency at 5 uA, typical (stretch) | >= 50 % | 54.68 |  |  | 4.68 % | schematic |
+| Mean output in each steady window of a supply step up by 0.36 V and back, at 5 uA | 3.8 to 4.2 V |  | 3.982 to 4 |  | 0.182 V | schematic |
+| Output when READY rises after enable and after each re-enable | >= 3.8 V | 4.013 to 4.052 |  |  | 0.213 V | schematic |
 | Level of a phase that must have finished falling when the next edge starts | <= 10 % | 2.233 | 0.3099 | 2.579 | 7.42 % | schematic |
 | Level of a phase that must have finished rising when the next edge starts | >= 90 % | 95.05 | 99.62 | 99.68 | 5.05 % | schematic |
 | CLKP rising to the last edge of the sequence | <= 14 ns | 5.955 | 7.563 | 3.731 | 6.44 ns | schematic |
@@ -64,8 +65,9 @@ Every figure in this table comes from the CI run of commit 30aa018 on 2026-12-23
 | Comparator trip point against VREF through the divider, kickback and clocking included | -10 to 10 mV | -2.139 | -2.46 | -2.141 | 7.54 mV | schematic |
 | Pump edges after enable with VREF at 0 V, 5 uA | <= 0  | 0 | 0 | 0 | 0  | schematic |
 | READY rises after enable with VREF at 0 V, 5 uA | <= 0  | 0 | 0 | 0 | 0  | schematic |
-| Mean output in each steady window of a supply step up by 0.36 V and back, at 5 uA | 3.8 to 4.2 V |  | 3.983 to 4.005 |  | 0.183 V | schematic |
 | Behavioural model with parameters from the block benches, mean output at 5 uA | 3.8 to 4.2 V | 3.993 | 3.978 | 4.009 | 0.178 V | schematic |
+
+The steady runs start with every node of the pump core where a burst leaves it, keep ngspice's default minimum conductance, and take their window from the first burst; the sign-off of commit 30aa018 had taken them with gmin at 1e-10 S, which raised the mean output at ss_cold and 5 uA by 32 mV and cut its efficiency by 2.6 points (doc/failures.md). Each regulating steady run also prints decision_overlap_mv, the highest FB - VREF at which the comparator passed a pump cycle less the lowest at which it skipped one; in that run it was at most 4.0 mV (ff_hot, 5 uA, mismatch sample 7), so no decision was made the wrong way by more than that.
 
 The rows, the analog sign-offs of the drawn cells and the planted faults are in that run's log. doc/datasheet.md gives the same table with margins. The figures further down this README that name an earlier commit were simulated on the schematic, before the cells were drawn.
 
@@ -156,7 +158,7 @@ The pump stage and its three auxiliary doublers are drawn by one Magic Tcl scrip
 
 Each drawn cell has a configuration of kind analog (signoff/CELL.toml) with DRC in the kit's KLayout deck and Magic's full rules, LVS against its schematic, capacitance extraction, and one row of its own from a short bench of the cell between its real neighbours at tt, ss_cold and ff_hot. The models configuration carries each cell's layout key, so every bench of the whole macro simulates the extracted netlists, mismatch runs included. The deep n-well to substrate diodes and the parasitic bipolars are not extracted devices and stay in pump_core, at the cells' ports.
 
-The figures in this table come from the four analog sign-offs (`signoff run signoff/CELL.toml`) of a CI run of commit 74a6013, which was stopped during the whole-macro sign-off after these had passed.
+The figures in this table come from the four analog sign-offs (`signoff run signoff/CELL.toml`) of the CI run of commit c2cc3c9, where LVS of signoff/well_boost.toml also caught the planted layout fault.
 
 | Cell | Area (um2) | Extracted wiring (fF) | Own row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -230,7 +232,7 @@ The logic bench and the reset test on their own, in build/logic:
 
     make logic
 
-The project needs `signoff`, the sign-off tool installed on this kind of machine, besides ngspice, Yosys, Icarus Verilog and the sky130A PDK under `$PDK_ROOT`. `signoff run signoff/agrafe_pump.toml` runs every bench at the typical, slow-cold and fast-hot corners, with mismatch where the specification asks for it, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. `.ci/run` builds everything, runs the tests and the sign-off, and prints the time of each bench.
+The project needs `signoff`, the sign-off tool installed on this kind of machine, besides ngspice, Yosys, Icarus Verilog and the sky130A PDK under `$PDK_ROOT`. `signoff run signoff/agrafe_pump.toml` runs every bench at the typical, slow-cold and fast-hot corners, with mismatch where the specification asks for it, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. `.ci/run` builds everything, runs the tests and the sign-off, and prints the time of each bench. In the CI run of commit c2cc3c9 on 8 cores the whole-macro sign-off took 2127 s and the whole run 37 minutes.
 
 ## Layout of the repository
 

@@ -138,7 +138,7 @@ With the drawn cells extracted, the operating point of the well-rail cell bench 
 
 ## Comparator decision flipped by the integration tolerance at ff_hot
 
-With every pump cell extracted, the steady bench at ff_hot with no load passed one pump cycle at 17.2 us while FB stood 8 mV above VREF, 14 mV with the kickback of that evaluation. The extra cycle lifted VOUT to 4.13 V and the ripple read 147 mV against 101 mV on the schematic. A 19 us run of the same bench with reltol at 1e-4 made that evaluation correctly and passed no extra cycle, and so did the default tolerance with the schematic pump_stage. The flipped decision therefore comes from the integration error at the default reltol of 1e-3 in the comparator's regeneration, not from the circuit. Every bench at reltol 1e-4 would take about 1.7 times as long (215 s against 128 s for that run), which the sign-off time does not allow, so the tolerance is unchanged and the item stays open in `signoff/pending`.
+With every pump cell extracted, the steady bench at ff_hot with no load passed one pump cycle at 17.2 us while FB stood 8 mV above VREF, 14 mV with the kickback of that evaluation. The extra cycle lifted VOUT to 4.13 V and the ripple read 147 mV against 101 mV on the schematic. A 19 us run of the same bench with reltol at 1e-4 made that evaluation correctly and passed no extra cycle, and so did the default tolerance with the schematic pump_stage. The flipped decision therefore comes from the integration error at the default reltol of 1e-3 in the comparator's regeneration, not from the circuit. Every bench at reltol 1e-4 would take about 1.7 times as long (215 s against 128 s for that run), which the sign-off time does not allow, so the tolerance is unchanged and the item stays open in `signoff/pending`. Every regulating steady run now prints decision_overlap_mv, how far the FB levels of its pumping and skipping decisions cross, so that such a flip shows in the run that made it; in the CI run of commit c2cc3c9 it was at most 4.0 mV.
 
 ## Reset test read every output as unknown
 
@@ -158,9 +158,12 @@ In the first sign-off with all four pump cells extracted, the operating point of
 
 ## Well rails start at their operating point in the steady bench
 
-Without the well-rail presets, the rails of the no-load steady runs start at their DC operating point, which stands for an endless skip, and each single-cycle burst recharges them only in part. In the sign-off of commit 30aa018 a PMOS drain therefore stood up to 0.90 V above its rail inside the measured window (ss_cold, no load, mismatch sample 2), and the PNP substrate share of the no-load runs read down to -6% from the displacement current of the charging rails. The operating point also left both halves of each stage halfway between input and output and the boosted gates at their inputs, so that the first burst at ff_hot with no load lifted the output by 150 mV where later bursts lift it by 96 to 100 mV, and the window had to start at the second burst. The steady and supply-step benches now preset every node of the pump core where a burst leaves it (the flying nodes, the boosted NMOS and PMOS gates, the well rails and their doubler nodes). At ff_hot with no load the first burst then lifts the output by 99 mV against 96 mV for the next two, and the bursts come 11.7 and 12.2 us apart, so the window starts at the first burst and a no-load run of 30 us holds two ripple periods at ff_hot, where 40 us held one in six of the eleven ff_hot runs of that sign-off.
+Without the well-rail presets, the rails of the no-load steady runs start at their DC operating point, which stands for an endless skip, and each single-cycle burst recharges them only in part. In the sign-off of commit 30aa018 a PMOS drain therefore stood up to 0.90 V above its rail inside the measured window (ss_cold, no load, mismatch sample 2), and the PNP substrate share of the no-load runs read down to -6% from the displacement current of the charging rails. The operating point also left both halves of each stage halfway between input and output and the boosted gates at their inputs, so that the first burst at ff_hot with no load lifted the output by 150 mV where later bursts lift it by 96 to 100 mV, and the window had to start at the second burst. The steady and supply-step benches now preset every node of the pump core where a burst leaves it (the flying nodes, the boosted NMOS and PMOS gates, the well rails and their doubler nodes). At ff_hot with no load the first burst then lifts the output by 99 mV against 96 mV for the next two, and the bursts come 11.7 and 12.2 us apart, so the window starts at the first burst. A no-load run of 30 us then held two ripple periods in ten of the eleven ff_hot runs (CI run of commit af67404), where 40 us had held one in six of them; in the eleventh the first burst came 5.7 us after the start, and the runs now last 32 us.
 
 ## Minimum conductance of 1e-10 S moved the regulated output
 
-The gmin of 1e-10 S that had made the steady bench's operating point converge in every run shifted the figures themselves. At ss_cold and 5 uA the output at the start of each burst climbed from 3.952 to 4.010 V over 9 us instead of settling near 3.97 V, so the mean output read 4.014 V against 3.982 V with the default gmin, and the efficiency 54.9% against 57.5%; the same held with reltol at 1e-4, so it is no integration error. At ff_hot with no load it raised the supply current from 4.68 to 5.21 uA and the PMOS drain forward bias at the first lift after a skip from 0.14 to 0.60 V, since the junction conductance drains the well rails and boosted gates during a skip. Neither the parasitic bipolars nor the deep n-well diodes carry the shift: with either removed it stayed. The figures of the sign-off of commit 30aa018 were taken with it. The steady and supply-step benches now keep the default gmin and use dynamic gmin stepping (gminsteps=1), with which the operating point held the full presets in all 69 steady runs (runs cut to 0.1 us); stepped gmin with the default gmin failed at tt and in mismatch sample 3 at ss_cold, 200 steps failed in that sample too, and source stepping failed in six of the ten mismatch samples at ss_cold.
+The gmin of 1e-10 S that had made the steady bench's operating point converge in every run shifted the figures themselves. In `signoff sim` steady runs at ss_cold and 5 uA, one with each gmin, the output at the start of each burst climbed from 3.952 to 4.010 V over 9 us instead of settling near 3.97 V, so the mean output read 4.014 V against 3.982 V with the default gmin, and the efficiency 54.9% against 57.5%; the same held with reltol at 1e-4, so it is no integration error. In the same kind of run at ff_hot with no load it raised the supply current from 4.68 to 5.21 uA and the PMOS drain forward bias at the first lift after a skip from 0.14 to 0.60 V, since the junction conductance drains the well rails and boosted gates during a skip. Neither the parasitic bipolars nor the deep n-well diodes carry the shift: with either removed it stayed. The figures of the sign-off of commit 30aa018 were taken with it. The steady and supply-step benches now keep the default gmin and use dynamic gmin stepping (gminsteps=1), with which the operating point held the full presets in all 69 steady runs (runs cut to 0.1 us); stepped gmin with the default gmin failed at tt and in mismatch sample 3 at ss_cold, 200 steps failed in that sample too, and source stepping failed in six of the ten mismatch samples at ss_cold.
 
+## Decision figure missed the burst that opens the window
+
+The first version of the steady bench's decision_overlap_mv took only the comparator evaluations inside the ripple window. The evaluation that starts the window's first burst falls 50 ns before it, so in a window of one ripple period with single-cycle bursts no pumping evaluation was left, and the measurement refused the no-load run at ff_hot, mismatch sample 2, in the CI run of commit af67404, which failed that sign-off. The figure now takes the evaluations from one clock period before the window, and a test holds a one-period window in which only the evaluation of the opening burst, taken before the window, is wrong.
