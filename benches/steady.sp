@@ -27,7 +27,8 @@ Cready ready 0 5f
 * in the sign-off runs, and the well rails a little under the flying-node peaks. Left at the
 * operating point, which stands for an endless skip, both halves of each stage sat halfway and
 * the rails low, so the first burst lifted VOUT by 150 mV where later ones lift it by 100 mV
-* (ff_hot, no load), and a PMOS drain stood up to 0.90 V over its rail in the window.
+* (ff_hot, no load), and, with gmin then at 1e-10 S, a PMOS drain stood up to 0.90 V over its
+* rail in the window.
 .param vop = 4.0 v1p = {(4.0 + vdd)/2 + 0.05}
 .ic v(vout)={vop} v(xdut.v1)={v1p}
 .ic v(xdut.xcore.f1a)={v1p} v(xdut.xcore.f1b)={vdd} v(xdut.xcore.g1a)={vdd} v(xdut.xcore.g1b)={1.78*vdd}

@@ -258,13 +258,14 @@ def substrate(table, iload, start, stop):
 
 
 def decision_overlap(table, vdd, start, stop):
-    """How far the comparator's decisions for the clock cycles in [start, stop] cross, mV of FB - VREF.
+    """How far the comparator's decisions for the cycles in [start, stop] cross, mV of FB - VREF.
 
     Each evaluation starts at a falling edge of CLKC, and it passed a pump cycle when a pump edge
-    follows within one clock period. The evaluations taken are those of the clock period before
-    start up to stop, so that the burst that opens the window counts. A consistent comparator pumps at lower FB than any level
-    at which it skips, so the highest FB - VREF of a pumping evaluation, less the lowest of a
-    skipping one, is below zero; a positive figure is a decision made the wrong way by that much.
+    follows within one clock period. The evaluations taken run from one clock period before
+    start to stop, so that the burst that opens the window counts. A consistent comparator pumps
+    at lower FB than any level at which it skips, so the highest FB - VREF of a pumping
+    evaluation, less the lowest of a skipping one, is below zero; a positive figure is a
+    decision made the wrong way by that much.
     """
     time = column(table, "time")
     level = CLOCK_LEVEL_SHARE * vdd

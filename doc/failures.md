@@ -158,7 +158,7 @@ In the first sign-off with all four pump cells extracted, the operating point of
 
 ## Well rails start at their operating point in the steady bench
 
-Without the well-rail presets, the rails of the no-load steady runs start at their DC operating point, which stands for an endless skip, and each single-cycle burst recharges them only in part. In the sign-off of commit 30aa018 a PMOS drain therefore stood up to 0.90 V above its rail inside the measured window (ss_cold, no load, mismatch sample 2), and the PNP substrate share of the no-load runs read down to -6% from the displacement current of the charging rails. The operating point also left both halves of each stage halfway between input and output and the boosted gates at their inputs, so that the first burst at ff_hot with no load lifted the output by 150 mV where later bursts lift it by 96 to 100 mV, and the window had to start at the second burst. The steady and supply-step benches now preset every node of the pump core where a burst leaves it (the flying nodes, the boosted NMOS and PMOS gates, the well rails and their doubler nodes). At ff_hot with no load the first burst then lifts the output by 99 mV against 96 mV for the next two, and the bursts come 11.7 and 12.2 us apart, so the window starts at the first burst. A no-load run of 30 us then held two ripple periods in ten of the eleven ff_hot runs (CI run of commit af67404), where 40 us had held one in six of them; in the eleventh the first burst came 5.7 us after the start, and the runs now last 32 us.
+Without the well-rail presets, the rails of the no-load steady runs start at their DC operating point, which stands for an endless skip, and each single-cycle burst recharges them only in part. In the sign-off of commit 30aa018 a PMOS drain stood up to 0.90 V above its rail inside the measured window (ss_cold, no load, mismatch sample 2), partly because gmin at 1e-10 S also drained the rails during each skip (next entry), and the PNP substrate share of the no-load runs read down to -6% from the displacement current of the charging rails. The operating point also left both halves of each stage halfway between input and output and the boosted gates at their inputs, so that the first burst at ff_hot with no load lifted the output by 150 mV where later bursts lift it by 96 to 100 mV, and the window had to start at the second burst. The steady and supply-step benches now preset every node of the pump core where a burst leaves it (the flying nodes, the boosted NMOS and PMOS gates, the well rails and their doubler nodes). At ff_hot with no load the first burst then lifts the output by 99 mV against 96 mV for the next two, and the bursts come 11.7 and 12.2 us apart, so the window starts at the first burst. A no-load run of 30 us then held two ripple periods in ten of the eleven ff_hot runs (CI run of commit af67404), where 40 us had held one in six of them; in the eleventh the first burst came 5.7 us after the start, and the runs now last 32 us.
 
 ## Minimum conductance of 1e-10 S moved the regulated output
 
