@@ -21,22 +21,35 @@ Cready ready 0 5f
 
 * NEAR REGULATION
 * Every node of the pump core starts at the level where a burst leaves it when CLKP stops low,
-* so the first burst is already a regulated one: VOUT at 4.0 V and V1 near its regulated level,
-* each stage's A on its output and B on its input (stage 2 the other way round), the raised
-* NMOS gate and the lowered PMOS gate of each stage at the levels that their doublers reached
-* in the sign-off runs, and the well rails a little under the flying-node peaks. Left at the
-* operating point, which stands for an endless skip, both halves of each stage sat halfway and
-* the rails low, so the first burst lifted VOUT by 150 mV where later ones lift it by 100 mV
-* (ff_hot, no load), and, with gmin then at 1e-10 S, a PMOS drain stood up to 0.90 V over its
-* rail in the window.
-.param vop = 4.0 v1p = {(4.0 + vdd)/2 + 0.05}
+* so the first burst is already a regulated one: V1 near its regulated level, each stage's A on
+* its output and B on its input (stage 2 the other way round), the raised NMOS gate and the
+* lowered PMOS gate of each stage at the levels that their doublers reached in the sign-off
+* runs, and the well rails a little under the flying-node peaks. Left at the operating point,
+* which stands for an endless skip, both halves of each stage sat halfway and the rails low, so
+* the first burst lifted VOUT by 150 mV where later ones lift it by 100 mV (ff_hot, no load).
+*
+* With no load VOUT starts 80 mV above the nominal trip point, where a burst leaves it, and
+* above the trip point of every mismatch sample, so the first decision skips and the window
+* opens at a burst that the loop itself starts. From a preset at the trip point a sample that
+* trips higher would pump at once, and its one-period window would read about half of its
+* offset. With a load VOUT starts at 4.0 V and the window opens after 1 us.
+.param vop = {iload < 1e-6 ? 4.07 : 4.0}
+.param v1p = {(vop + vdd)/2 + 0.05}
 .ic v(vout)={vop} v(xdut.v1)={v1p}
+.csparam vop_preset = {vop}
 .ic v(xdut.xcore.f1a)={v1p} v(xdut.xcore.f1b)={vdd} v(xdut.xcore.g1a)={vdd} v(xdut.xcore.g1b)={1.78*vdd}
 .ic v(xdut.xcore.h1a)={v1p - 0.9*vdd} v(xdut.xcore.h1b)={v1p}
 .ic v(xdut.xcore.wr1)={1.9*vdd} v(xdut.xcore.w1a)={1.9*vdd} v(xdut.xcore.w1b)={vdd}
 .ic v(xdut.xcore.f2a)={v1p} v(xdut.xcore.f2b)={vop} v(xdut.xcore.g2a)={v1p + 0.8*vdd} v(xdut.xcore.g2b)={v1p}
 .ic v(xdut.xcore.h2a)={vop} v(xdut.xcore.h2b)={vop - 0.87*vdd}
 .ic v(xdut.xcore.wr2)={v1p + 0.9*vdd} v(xdut.xcore.w2a)={v1p} v(xdut.xcore.w2b)={v1p + 0.9*vdd}
+
+* DIVIDER IN LONG OPERATION
+* Each StrongARM reset kicks charge out of FB, and in long operation the tap sits KICK below
+* the divider's own ratio. It relaxes through the divider in about 15 us, so FB starts there,
+* and the operating point puts both strings on straight lines to it.
+.param kick = -2.5m
+.ic v(xdut.fb)={0.3*vop + kick}
 
 * With the cells extracted, whose transistor terminals come in the layout's order, ngspice's
 * stepped gmin failed at tt and in one mismatch sample at ss_cold, and the operating point fell
@@ -46,16 +59,24 @@ Cready ready 0 5f
 * efficiency from 57.5% to 54.9%.
 .option itl1=1000 gminsteps=1
 
-* With no load the window is the first two ripple periods. At ff_hot a period is 11 to 12.5 us,
-* and the first burst comes up to 5.7 us after the start in the mismatch samples, where 30 us
-* held one period in one sample of eleven; 32 us holds two.
-.param tstop = {iload < 1e-6 ? 32u : 10u}
+* WINDOW
+* The run stops at a burst start, counted from settle on: with no load the second one, so the
+* window is exactly one ripple period from the first burst, and with a load the fourth, three
+* periods. tstop only bounds a run that never gets there, which then fails in the measurement.
+.param settle = {iload < 1e-6 ? 0 : 1u}
+.param starts = {iload < 1e-6 ? 2 : 4}
+.param tstop = {iload < 1e-6 ? 40u : 12u}
+Bclkp_copy clkp_copy 0 V = v(xdut.clkp)
+Xcounter clkp_copy count burst_counter vdd={vdd} settle={settle}
+Bstop_margin stop_margin 0 V = v(count) - {starts - 0.5}
+.include burst_counter.inc
 .tran 5n {tstop}
 
 .control
 set wr_singlescale
 set wr_vecnames
-save vdd clk en vref vout i(vvdd) xdut.clkc xdut.clkp xdut.v1 xdut.pa xdut.pb xdut.qa xdut.qb xdut.ra xdut.rb xdut.fb
+stop when v(stop_margin) > 0
+save vdd clk en vref vout count stop_margin i(vvdd) xdut.clkc xdut.clkp xdut.v1 xdut.pa xdut.pb xdut.qa xdut.qb xdut.ra xdut.rb xdut.fb
 + xdut.xcore.f1a xdut.xcore.f1b xdut.xcore.g1a xdut.xcore.g1b xdut.xcore.h1a xdut.xcore.h1b xdut.xcore.wr1
 + xdut.xcore.f2a xdut.xcore.f2b xdut.xcore.g2a xdut.xcore.g2b xdut.xcore.h2a xdut.xcore.h2b xdut.xcore.wr2
 + xdut.xcore.w1a xdut.xcore.w1b xdut.xcore.w2a xdut.xcore.w2b @r.xdut.xdivider.xr1.rend1[i]
@@ -136,7 +157,8 @@ let s1_pw = v(vdd)
 let s1_dnw = v(vdd)
 let s2_pw = v(xdut.v1)
 let s2_dnw = v(xdut.v1)
-wrdata steady.dat clk clkc clkp vout ivdd vdd v1 pa pb qa qb ra rb s1_a s1_b s1_ga s1_gb s1_ha s1_hb s1_wr s1_wa s1_wb
+let vout_preset = 0*v(vout) + vop_preset
+wrdata steady.dat clk clkc clkp vout vout_preset count ivdd vdd v1 pa pb qa qb ra rb s1_a s1_b s1_ga s1_gb s1_ha s1_hb s1_wr s1_wa s1_wb
 + s2_a s2_b s2_ga s2_gb s2_ha s2_hb s2_wr s2_wa s2_wb fb vref s1_pw s1_dnw s2_pw s2_dnw isub idiv
 .endc
 .end

@@ -291,27 +291,58 @@ def decision_overlap(table, vdd, start, stop):
 CLOCK_LEVEL_SHARE = 0.5
 
 
-PRESET_VOUT = 4.0  # the steady and supply-step benches start VOUT here
+PRESET_VOUT = 4.0  # the supply-step bench starts VOUT here
 
 
-def check_preset(table):
+def check_preset(table, preset):
     """A run whose operating point fell back to a transient one has lost its presets."""
     start = column(table, "vout")[0]
-    if abs(start - PRESET_VOUT) > 0.1:
-        raise MeasureError(f"VOUT starts at {start:.3g} V, not at its {PRESET_VOUT} V preset")
+    if abs(start - preset) > 0.1:
+        raise MeasureError(f"VOUT starts at {start:.3g} V, not at its {preset:.3g} V preset")
+
+
+def steady_settle(iload):
+    """Time left out before the steady window, as the steady bench counts its bursts from it."""
+    return 1e-6 if iload > 0 else 0.0
+
+
+def check_burst_count(table, starts):
+    """The bench's burst counter, which stopped the run, must agree with the starts found here."""
+    counted = column(table, "count")[-1]
+    if abs(counted - starts) > 0.25:
+        raise MeasureError(f"the bench counted {counted:.3g} burst starts where {starts} were found")
+
+
+def check_first_decision(table, vdd):
+    """The first evaluation after the presets must skip, so that the loop starts the first burst."""
+    time = column(table, "time")
+    level = CLOCK_LEVEL_SHARE * vdd
+    period = clock_period(time, column(table, "clk"), level)
+    pump_edges = crossings(time, column(table, "clkp"), level)
+    evaluations = crossings(time, column(table, "clkc"), level, rising=False)
+    if not pump_edges:
+        raise MeasureError("CLKP never rises")
+    if not evaluations or not evaluations[0] + period < pump_edges[0]:
+        raise MeasureError("the first evaluation after the presets passed a pump cycle, so VOUT "
+                           "started below the trip point")
 
 
 def steady(table, vdd, iload, settle):
     """Figures over whole ripple periods from the first burst after settle.
 
     The bench presets every pump-core node at the level where a burst leaves it, so the first
-    burst is already a regulated one.
+    burst is already a regulated one. With no load the first decision must skip, so that the
+    window opens at a burst that the loop starts from its own trip point.
     """
-    check_preset(table)
+    check_preset(table, column(table, "vout_preset")[0])
+    if iload == 0:
+        check_first_decision(table, vdd)
     time = column(table, "time")
     level = CLOCK_LEVEL_SHARE * vdd
     start, stop, periods, regulating = ripple_window(
         time, column(table, "clk"), column(table, "clkp"), level, settle)
+    if regulating:
+        check_burst_count(table, periods + 1)
     vout = column(table, "vout")
     supply = [-current for current in column(table, "ivdd")]
     vout_mean = mean_between(time, vout, start, stop)
@@ -494,7 +525,7 @@ def supply_step(table, vdd, settle):
     A step's forward bias is the worst of a main flying node over its well rail from the end of
     the level before it to the end of the level after it.
     """
-    check_preset(table)
+    check_preset(table, PRESET_VOUT)
     time = column(table, "time")
     vout = column(table, "vout")
     levels = supply_levels(time, column(table, "vdd"), shortest=settle)
@@ -544,9 +575,7 @@ def main(argv=None):
         vdd = options.vdd if options.vdd is not None else environment_number("SIGNOFF_VDD")
         if options.bench == "steady":
             iload = options.iload if options.iload is not None else environment_number("SIGNOFF_ILOAD")
-            # With no load the ripple period is 5 to 15 us, so no time is left out before the
-            # first burst.
-            settle = options.settle if options.settle is not None else (2e-6 if iload > 0 else 0.0)
+            settle = options.settle if options.settle is not None else steady_settle(iload)
             print_figures(steady(table, vdd, iload, settle))
         elif options.bench == "startup":
             print_figures(startup(table, vdd, 2e-6 if options.settle is None else options.settle))

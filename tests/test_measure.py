@@ -27,9 +27,14 @@ def square(t, high_from, high_to):
     return VDD
 
 
-def steady_table(stop=6e-6, step=1e-9, extra=None):
+def steady_table(stop=6e-6, step=1e-9, extra=None, settle=1e-6, phase=0, first_pump=0):
+    """One pump cycle in BURST, in the cycles phase, phase + BURST, ... from first_pump on.
+
+    count is the bench's burst counter, which counts burst starts from settle on.
+    """
     count = int(round(stop / step)) + 1
-    table = {name: [] for name in ("time", "clk", "clkc", "clkp", "vout", "ivdd", "vdd", "v1",
+    table = {name: [] for name in ("time", "clk", "clkc", "clkp", "vout", "vout_preset", "count",
+                                   "ivdd", "vdd", "v1",
                                    "pa", "pb", "qa", "qb", "ra", "rb", "fb", "vref",
                                    "s1_pw", "s1_dnw", "s2_pw", "s2_dnw", "isub", "idiv")}
     for stage in (1, 2):
@@ -38,13 +43,17 @@ def steady_table(stop=6e-6, step=1e-9, extra=None):
     for index in range(count):
         t = index * step
         cycle = int(t // PERIOD)
-        pumping = cycle % BURST == 0
+        pumping = cycle % BURST == phase and cycle >= first_pump
+        starts = [edge for edge in range(first_pump, cycle + 1) if edge % BURST == phase
+                  and settle <= edge * PERIOD + 2.5e-9 <= t]
         ripple = 2 * math.pi * t / (BURST * PERIOD)
         table["time"].append(t)
         table["clk"].append(square(t, 0.0, 50e-9))
         table["clkc"].append(square(t, 10e-9, 52e-9))  # evaluates from 53 ns, 50 ns before a pump edge
         table["clkp"].append(square(t, 2e-9, 50e-9) if pumping else 0.0)
         table["vout"].append(4.0 + 0.03 * math.sin(ripple))
+        table["vout_preset"].append(4.0)
+        table["count"].append(float(len(starts)))
         table["ivdd"].append(-(10e-6 + 5e-6 * math.cos(ripple)))
         table["vdd"].append(VDD)
         table["v1"].append(3.5)
@@ -359,6 +368,37 @@ def test_lost_presets_fail():
         measure.steady(table, VDD, 2e-6, settle=1e-6)
 
 
+def test_no_load_window_opens_at_the_first_burst_of_the_loop():
+    table = steady_table(settle=0.0, first_pump=BURST)
+    figures = measure.steady(table, VDD, 0.0, settle=0.0)
+    assert figures["window_us"] == pytest.approx(5.0, abs=1e-3)
+    assert figures["ripple_periods"] == 10
+
+
+def test_no_load_first_decision_that_pumps_fails():
+    table = steady_table(settle=0.0, phase=1)
+    with pytest.raises(measure.MeasureError, match="first evaluation"):
+        measure.steady(table, VDD, 0.0, settle=0.0)
+    assert measure.steady(table, VDD, 2e-6, settle=0.0)["regulating"] == 1
+
+
+@pytest.mark.parametrize("error", [-1.0, 1.0])
+def test_burst_counter_that_disagrees_fails(error):
+    table = steady_table()
+    table["count"][-1] += error
+    with pytest.raises(measure.MeasureError, match="counted"):
+        measure.steady(table, VDD, 2e-6, settle=1e-6)
+
+
+def test_preset_is_read_from_the_table():
+    table = steady_table()
+    table["vout_preset"] = [4.07] * len(table["time"])
+    assert measure.steady(table, VDD, 2e-6, settle=1e-6)["vout_mean"] == pytest.approx(4.0, abs=2e-4)
+    table["vout_preset"] = [4.2] * len(table["time"])
+    with pytest.raises(measure.MeasureError, match="preset"):
+        measure.steady(table, VDD, 2e-6, settle=1e-6)
+
+
 def test_too_short_a_run_fails():
     with pytest.raises(measure.MeasureError):
         measure.steady(steady_table(stop=0.6e-6), VDD, 0.0, settle=0.1e-6)
@@ -366,7 +406,7 @@ def test_too_short_a_run_fails():
 
 def test_command_line_prints_figures_and_fails_on_bad_input(tmp_path):
     path = tmp_path / "steady.dat"
-    write_table(path, steady_table(stop=3e-6))
+    write_table(path, steady_table(stop=3e-6, settle=0.5e-6))
     script = os.path.join(ROOT, "scripts", "measure.py")
     good = subprocess.run([sys.executable, script, "steady", "--table", str(path), "--vdd", "1.8",
                            "--iload", "2e-6", "--settle", "0.5e-6"], capture_output=True, text=True)
