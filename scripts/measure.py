@@ -80,6 +80,11 @@ def mean_between(time, signal, start, stop):
     return area / (stop - start)
 
 
+def charge_between(time, current, start, stop):
+    """Integral of a piecewise-linear current over [start, stop], in C."""
+    return mean_between(time, current, start, stop) * (stop - start)
+
+
 def extremes_between(time, signal, start, stop):
     inside = [value_at(time, signal, start), value_at(time, signal, stop)]
     inside += [v for t, v in zip(time, signal) if start < t < stop]
@@ -257,6 +262,15 @@ def substrate(table, iload, start, stop):
     }
 
 
+def substrate_charge(table, start, stop):
+    """Charge that the PNPs send into the substrate over [start, stop], pC.
+
+    ngspice gives each collector current as the current into the collector, so a PNP that
+    injects into the substrate reads negative in isub.
+    """
+    return -charge_between(column(table, "time"), column(table, "isub"), start, stop) * 1e12
+
+
 def decision_overlap(table, vdd, start, stop):
     """How far the comparator's decisions for the cycles in [start, stop] cross, mV of FB - VREF.
 
@@ -360,6 +374,8 @@ def startup(table, vdd, settle):
         "vout_at_ready": value_at(time, column(table, "vout"), after[0]),
         "ripple_periods": periods,
         "fwd_after_ready": worst_difference(table, drain_pairs(main_only=True), after[0], time[-1])[0],
+        "fwd_enable_to_ready": worst_difference(table, drain_pairs(), enables[0], after[0])[0],
+        "substrate_charge_pc": substrate_charge(table, enables[0], after[0]),
     }
     figures.update(auxiliary_levels(table, start, stop))
     return figures

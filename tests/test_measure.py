@@ -180,6 +180,49 @@ def test_startup_known_times():
     assert figures["vout_settled"] == pytest.approx(4.0, abs=2e-4)
 
 
+def startup_table():
+    """EN rises at 1 us and READY at 5 us in the steady signal, with 0.01 uA into the substrate.
+
+    A PNP collector current reads negative when it flows into the substrate.
+    """
+    table = steady_table(stop=12e-6)
+    table["isub"] = [-0.01e-6] * len(table["time"])
+    table["en"] = [VDD if t >= 1e-6 else 0.0 for t in table["time"]]
+    table["ready"] = [VDD if t >= 5e-6 else 0.0 for t in table["time"]]
+    return table
+
+
+def pulse(t, start, stop, height):
+    return height if start <= t < stop else 0.0
+
+
+def test_charge_between_known_answer():
+    time = [0.0, 1e-6, 2e-6, 3e-6]
+    current = [0.0, 2e-6, 2e-6, 0.0]
+    assert measure.charge_between(time, current, 0.0, 3e-6) == pytest.approx(4e-12, rel=1e-9)
+    assert measure.charge_between(time, current, 0.5e-6, 1.5e-6) == pytest.approx(1.75e-12, rel=1e-9)
+
+
+def test_substrate_charge_from_enable_to_ready():
+    table = startup_table()
+    # 1 uA for 50 ns after the first lift adds 0.05 pC; the pulses before EN and after READY
+    # lie outside the span.
+    table["isub"] = [value - pulse(t, 1.1e-6, 1.15e-6, 1e-6) - pulse(t, 0.2e-6, 0.3e-6, 1e-6)
+                     - pulse(t, 6e-6, 6.5e-6, 1e-6) for t, value in zip(table["time"], table["isub"])]
+    figures = measure.startup(table, VDD, settle=1e-6)
+    assert figures["substrate_charge_pc"] == pytest.approx(0.04 + 0.05, abs=2e-3)
+
+
+def test_forward_bias_from_enable_to_ready():
+    table = startup_table()
+    # 0.4 V over the rail after EN, 0.9 V before it and 0.8 V after READY.
+    table["s1_wb"] = [rail + (0.4 if 2e-6 <= t <= 2.01e-6 else 0.9 if t < 0.5e-6 else
+                              0.8 if t > 6e-6 else -1.0)
+                      for t, rail in zip(table["time"], table["s1_wr"])]
+    figures = measure.startup(table, VDD, settle=1e-6)
+    assert figures["fwd_enable_to_ready"] == pytest.approx(0.4, abs=1e-9)
+
+
 def test_sequence_windows_follow_enable_and_load():
     table = steady_table(stop=12e-6)
     time = table["time"]
@@ -257,6 +300,17 @@ def test_forward_bias_takes_the_worst_in_either_order(stage_node, other_node):
     table[other_node] = [value + 0.1 for value in table[rail[other_node]]]
     figures = measure.junction_bias(table, 0.0, 1e-6)
     assert figures["fwd_pdrain_nwell"] == pytest.approx(0.3, abs=1e-9)
+
+
+@pytest.mark.parametrize("high, low", [("s1_a", "s2_hb"), ("s2_hb", "s1_a")])
+def test_forward_bias_from_enable_takes_the_worst_in_either_order(high, low):
+    table = startup_table()
+    for node, bias in ((high, 0.7), (low, 0.3)):
+        rail = f"{node[:2]}_wr"
+        table[node] = [value + (bias if 3e-6 <= t <= 3.01e-6 else -1.0)
+                       for t, value in zip(table["time"], table[rail])]
+    figures = measure.startup(table, VDD, settle=1e-6)
+    assert figures["fwd_enable_to_ready"] == pytest.approx(0.7, abs=1e-9)
 
 
 def test_substrate_share_of_the_delivered_current():
@@ -350,6 +404,37 @@ def test_no_reference_stopped_clock_fails():
     table["clk"] = [value if t < 2e-6 else 0.0 for t, value in zip(table["time"], table["clk"])]
     with pytest.raises(measure.MeasureError):
         measure.no_reference(table, VDD)
+
+
+@pytest.mark.parametrize("name", ["isub", "s2_wb", "s1_ha"])
+def test_startup_missing_column_fails(name):
+    table = startup_table()
+    del table[name]
+    with pytest.raises(measure.MeasureError):
+        measure.startup(table, VDD, settle=1e-6)
+
+
+def test_startup_command_line_fails_on_garbled_current(tmp_path):
+    path = tmp_path / "startup.dat"
+    write_table(path, startup_table())
+    script = os.path.join(ROOT, "scripts", "measure.py")
+    good = subprocess.run([sys.executable, script, "startup", "--table", str(path), "--vdd", "1.8",
+                           "--settle", "1e-6"], capture_output=True, text=True)
+    assert good.returncode == 0, good.stderr
+    assert "substrate_charge_pc = 0.04" in good.stdout and "fwd_enable_to_ready = " in good.stdout
+    lines = path.read_text().splitlines()
+    fields = lines[2000].split()
+    fields[lines[0].split().index("isub")] = "nan?"
+    lines[2000] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    bad = subprocess.run([sys.executable, script, "startup", "--table", str(path), "--vdd", "1.8",
+                          "--settle", "1e-6"], capture_output=True, text=True)
+    assert bad.returncode != 0 and "not numeric" in bad.stderr
+
+
+def test_charge_between_needs_a_span():
+    with pytest.raises(measure.MeasureError):
+        measure.charge_between([0.0, 1e-6], [1e-6, 1e-6], 0.5e-6, 0.5e-6)
 
 
 def test_lost_presets_fail():

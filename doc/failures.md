@@ -167,3 +167,7 @@ The gmin of 1e-10 S that had made the steady bench's operating point converge in
 ## Decision figure missed the burst that opens the window
 
 The first version of the steady bench's decision_overlap_mv took only the comparator evaluations inside the ripple window. The evaluation that starts the window's first burst falls 50 ns before it, so in a window of one ripple period with single-cycle bursts no pumping evaluation was left, and the measurement refused the no-load run at ff_hot, mismatch sample 2, in the CI run of commit af67404, which failed that sign-off. The figure now takes the evaluations from one clock period before the window, and a test holds a one-period window in which only the evaluation of the opening burst, taken before the window, is wrong.
+
+## First lift after enable forward-biases the PMOS drains
+
+After a long disable every floating node of a stage rests at its DC level (tt: the stage-1 flying nodes at 1.57 V, the well_boost nodes at 1.65 V, the PMOS gates near V1 and the well rail WR1 at 1.20 V). The first rising edges of CLKP then lift the flying, PMOS-gate and well_boost nodes by about 0.9 VDD within a nanosecond, while each well rail, about 90 fF, can only be raised through the drain junctions that fast: the well_boost PMOS pass some 10 uA. RA lifted H1A and H2B 0.86 V over their rails, and PB lifted the flying and well_boost nodes up to 0.91 V over theirs, 0.43 pC of the 0.50 pC that the PNPs sent into the substrate from EN to READY (start-up bench, tt). Neither precharging the rails nor ordering the first edges mends all of it. With the rails held at VDD while disabled, the floating nodes settled at the rail too and the first lift still stood 0.90 V over it. A 600 fF capacitor from each rail to EN, in a trial deck, kept the flying and PMOS-gate nodes within 0.6 V, but the well_boost nodes follow a raised rail to within about 0.8 V through their own PMOS and still stood 0.77 V over it. The start-up bench now prints fwd_enable_to_ready and substrate_charge_pc, and the item stays open until the first lifts are softened (a phase swing that ramps over the first cycles, or a well_boost that raises its rail faster).
