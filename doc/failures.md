@@ -170,4 +170,6 @@ The first version of the steady bench's decision_overlap_mv took only the compar
 
 ## First lift after enable forward-biases the PMOS drains
 
-After a long disable every floating node of a stage rests at its DC level (tt: the stage-1 flying nodes at 1.57 V, the well_boost nodes at 1.65 V, the PMOS gates near V1 and the well rail WR1 at 1.20 V). The first rising edges of CLKP then lift the flying, PMOS-gate and well_boost nodes by about 0.9 VDD within a nanosecond, while each well rail, about 90 fF, can only be raised through the drain junctions that fast: the well_boost PMOS pass some 10 uA. RA lifted H1A and H2B 0.86 V over their rails, and PB lifted the flying and well_boost nodes up to 0.91 V over theirs, 0.43 pC of the 0.50 pC that the PNPs sent into the substrate from EN to READY (start-up bench, tt). Neither precharging the rails nor ordering the first edges mends all of it. With the rails held at VDD while disabled, the floating nodes settled at the rail too and the first lift still stood 0.90 V over it. A 600 fF capacitor from each rail to EN, in a trial deck, kept the flying and PMOS-gate nodes within 0.6 V, but the well_boost nodes follow a raised rail to within about 0.8 V through their own PMOS and still stood 0.77 V over it. The start-up bench now prints fwd_enable_to_ready and substrate_charge_pc, and the item stays open until the first lifts are softened (a phase swing that ramps over the first cycles, or a well_boost that raises its rail faster).
+After a long disable every floating node of a stage rests at its DC level (tt: the stage-1 flying nodes at 1.57 V, the well_boost nodes at 1.65 V, the PMOS gates near V1 and the well rail WR1 at 1.20 V). The first rising edge of CLKP then lifts the flying, PMOS-gate and well_boost nodes by about 0.9 VDD within a nanosecond, and only the drain junctions raise a well rail (about 90 fF) that fast. Through the 0.5 um well_boost PMOS, WR1 rose a further 0.26 V in the next 50 ns. In the start-up bench at tt, RA lifted H1A and H2B 0.86 V over their rails and PB lifted the flying and well_boost nodes up to 0.91 V over theirs, and that first pump period sent 0.43 pC of the 0.50 pC that the PNPs put into the substrate from EN to READY.
+
+Two trial decks at tt, with ideal elements, showed why a precharge does not mend it. With the rails held at VDD while disabled, the floating nodes settled at the rail too, and the first lift still stood 0.90 V over it. With a 600 fF capacitor from each rail to EN, which raised WR1 to 2.73 V before the first edge, the flying and PMOS-gate nodes stayed within 0.6 V, but the well_boost nodes follow a raised rail to within about 0.8 V through their own PMOS and still stood 0.77 V over it. Reordering the first edges was not tried, since any order lifts some node by a full swing while its rail has not risen. The start-up bench now prints fwd_enable_to_ready and substrate_charge_pc, and the item stays open until the first lifts are softened, by a phase swing that ramps over the first cycles or by a well_boost that raises its rail faster.
