@@ -247,12 +247,15 @@ def first_lift_bias(table, vdd, start, stop):
 
 
 def substrate(table, iload, start, stop):
-    """Mean collector current of the PNPs and its share of the current delivered to the output.
+    """Mean current that the PNPs send into the substrate, and its share of the current delivered
+    to the output.
 
-    The output delivers the load and the divider current, read through the top divider unit.
+    ngspice gives each collector current as the current into the collector, so injection reads
+    negative in isub. The output delivers the load and the divider current, read through the
+    top divider unit.
     """
     time = column(table, "time")
-    substrate_current = mean_between(time, column(table, "isub"), start, stop)
+    substrate_current = -mean_between(time, column(table, "isub"), start, stop)
     delivered = iload + mean_between(time, column(table, "idiv"), start, stop)
     if not delivered > 0:
         raise MeasureError("no current is delivered to the output")

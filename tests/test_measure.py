@@ -63,7 +63,7 @@ def steady_table(stop=6e-6, step=1e-9, extra=None, settle=1e-6, phase=0, first_p
         table["qb"].append(VDD)
         table["ra"].append(0.0)
         table["rb"].append(VDD)
-        table["isub"].append(0.01e-6)
+        table["isub"].append(-0.01e-6)  # 0.01 uA into the substrate
         table["idiv"].append(0.3e-6)
         table["s1_a"].append(3.5)
         table["s1_b"].append(VDD)
@@ -190,12 +190,8 @@ def test_startup_known_times():
 
 
 def startup_table():
-    """EN rises at 1 us and READY at 5 us in the steady signal, with 0.01 uA into the substrate.
-
-    A PNP collector current reads negative when it flows into the substrate.
-    """
+    """EN rises at 1 us and READY at 5 us in the steady signal, with 0.01 uA into the substrate."""
     table = steady_table(stop=12e-6)
-    table["isub"] = [-0.01e-6] * len(table["time"])
     table["en"] = [VDD if t >= 1e-6 else 0.0 for t in table["time"]]
     table["ready"] = [VDD if t >= 5e-6 else 0.0 for t in table["time"]]
     return table
