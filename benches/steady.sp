@@ -28,12 +28,12 @@ Cready ready 0 5f
 * which stands for an endless skip, both halves of each stage sat halfway and the rails low, so
 * the first burst lifted VOUT by 150 mV where later ones lift it by 100 mV (ff_hot, no load).
 *
-* With no load VOUT starts 80 mV above the nominal trip point, where a burst leaves it, and
-* above the trip point of every mismatch sample, so the first decision skips and the window
-* opens at a burst that the loop itself starts. From a preset at the trip point a sample that
-* trips higher would pump at once, and its one-period window would read about half of its
-* offset. With a load VOUT starts at 4.0 V and the window opens after 1 us.
-.param vop = {iload < 1e-6 ? 4.07 : 4.0}
+* VOUT starts at 4.0 V, near the nominal trip point, where a burst starts in long operation. A
+* sample that trips higher pumps at its first decision, 405 ns into the run, and that burst is
+* left out of the window, which opens at the first burst that the loop starts from its own trip
+* point after a skipped cycle. A window that opened at the preset would read about half of such
+* a sample's offset with no load.
+.param vop = 4.0
 .param v1p = {(vop + vdd)/2 + 0.05}
 .ic v(vout)={vop} v(xdut.v1)={v1p}
 .csparam vop_preset = {vop}
@@ -45,11 +45,13 @@ Cready ready 0 5f
 .ic v(xdut.xcore.wr2)={v1p + 0.9*vdd} v(xdut.xcore.w2a)={v1p} v(xdut.xcore.w2b)={v1p + 0.9*vdd}
 
 * DIVIDER IN LONG OPERATION
-* Each StrongARM reset kicks charge out of FB, and in long operation the tap sits KICK below
-* the divider's own ratio. It relaxes through the divider in about 15 us, so FB starts there,
-* and the operating point puts both strings on straight lines to it.
-.param kick = -2.5m
-.ic v(xdut.fb)={0.3*vop + kick}
+* At the operating point FB sits on the divider's own ratio. In long operation each burst lifts
+* it a little more than that through the compensation capacitors, and the excess relaxes
+* through the string in about 15 us, so that just before a burst FB sits about 0.3 mV below the
+* ratio at tt (0.6 mV at ss_cold, 0.2 mV above it at ff_hot, from the long runs). FB starts
+* there, and the operating point puts both strings on straight lines to it.
+.param kick = -0.3m
+.ic v(xdut.fb)={0.30023*vop + kick}
 
 * With the cells extracted, whose transistor terminals come in the layout's order, ngspice's
 * stepped gmin failed at tt and in one mismatch sample at ss_cold, and the operating point fell
@@ -60,15 +62,17 @@ Cready ready 0 5f
 .option itl1=1000 gminsteps=1
 
 * WINDOW
-* The run stops at a burst start, counted from settle on: with no load the second one, so the
-* window is exactly one ripple period from the first burst, and with a load the fourth, three
-* periods. tstop only bounds a run that never gets there, which then fails in the measurement.
-.param settle = {iload < 1e-6 ? 0 : 1u}
+* The run stops at a burst start counted from settle on: with no load the second one, so the
+* window is exactly one ripple period, and with a load the fourth, three periods. With no load
+* settle leaves out a burst that the first decision starts. tstop only bounds a run that never
+* gets there, which then fails in the measurement.
+.param settle = {iload < 1e-6 ? 0.45u : 1u}
 .param starts = {iload < 1e-6 ? 2 : 4}
+.param stop_count = {starts - 0.5}
 .param tstop = {iload < 1e-6 ? 40u : 12u}
 Bclkp_copy clkp_copy 0 V = v(xdut.clkp)
 Xcounter clkp_copy count burst_counter vdd={vdd} settle={settle}
-Bstop_margin stop_margin 0 V = v(count) - {starts - 0.5}
+Bstop_margin stop_margin 0 V = v(count) - stop_count
 .include burst_counter.inc
 .tran 5n {tstop}
 

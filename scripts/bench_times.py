@@ -2,15 +2,21 @@
 import os
 import sys
 
+INPUTS = ("cells.spice", "header.spice", "run.sp")
+
 
 def run_seconds(folder):
-    """Wall time of one run, from its deck being written to its last log line."""
-    deck = os.path.join(folder, "run.sp")
-    logs = [os.path.join(folder, name) for name in ("run.log", "post.log")]
-    logs = [path for path in logs if os.path.exists(path)]
-    if not os.path.exists(deck) or not logs:
+    """Wall time of one run folder, from its first input being written to its last log line.
+
+    signoff writes cells.spice and the deck (run.sp) or the header of a command bench
+    (header.spice) just before it starts the run, and every tool of the run logs to a .log file.
+    """
+    names = os.listdir(folder)
+    inputs = [os.path.join(folder, name) for name in names if name in INPUTS]
+    logs = [os.path.join(folder, name) for name in names if name.endswith(".log")]
+    if not inputs or not logs:
         return None
-    return max(os.path.getmtime(path) for path in logs) - os.path.getmtime(deck)
+    return max(map(os.path.getmtime, logs)) - min(map(os.path.getmtime, inputs))
 
 
 def bench_times(root):
@@ -20,9 +26,13 @@ def bench_times(root):
         if not os.path.isdir(bench_folder):
             continue
         for run in sorted(os.listdir(bench_folder)):
-            seconds = run_seconds(os.path.join(bench_folder, run))
-            if seconds is not None:
-                times.setdefault(bench, []).append(seconds)
+            folder = os.path.join(bench_folder, run)
+            if not os.path.isdir(folder):
+                continue
+            seconds = run_seconds(folder)
+            if seconds is None:
+                raise ValueError(f"{folder} holds no input or no log, so its run cannot be timed")
+            times.setdefault(bench, []).append(seconds)
     return times
 
 
@@ -31,13 +41,19 @@ def main(argv):
     if not os.path.isdir(root):
         print(f"bench_times: no run folders under {root}", file=sys.stderr)
         return 1
-    times = bench_times(root)
+    try:
+        times = bench_times(root)
+    except ValueError as error:
+        print(f"bench_times: {error}", file=sys.stderr)
+        return 1
     if not times:
         print(f"bench_times: no finished runs under {root}", file=sys.stderr)
         return 1
-    print(f"{'bench':<12} {'runs':>5} {'total s':>9} {'longest s':>10}")
+    print(f"{'bench':<16} {'runs':>5} {'total s':>9} {'longest s':>10}")
     for bench, seconds in times.items():
-        print(f"{bench:<12} {len(seconds):>5} {sum(seconds):>9.0f} {max(seconds):>10.0f}")
+        print(f"{bench:<16} {len(seconds):>5} {sum(seconds):>9.0f} {max(seconds):>10.0f}")
+    every = [value for seconds in times.values() for value in seconds]
+    print(f"{'all runs':<16} {len(every):>5} {sum(every):>9.0f} {max(every):>10.0f}")
     return 0
 
 

@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
@@ -87,15 +88,20 @@ def compose(deck, header, netlist, parameters=None):
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE | re.MULTILINE)
 
 
+DECK_SECONDS = {}  # wall time of each deck run by simulate
+
+
 def simulate(name, deck, folder, header, netlist, parameters=None):
     """Runs one deck in ngspice in folder and returns its log."""
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(compose(deck, header, netlist, parameters))
     log = os.path.join(folder, f"{name}.log")
+    started = time.monotonic()
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT)
+    DECK_SECONDS[name] = time.monotonic() - started
     with open(log) as handle:
         text = handle.read()
     if result.returncode != 0:
@@ -306,8 +312,10 @@ def run_corner(folder, header, netlist, vdd):
 
     # DIVIDER
     text = simulate("divider", os.path.join(ROOT, "benches/divider.sp"), folder, header, netlist)
-    divider = printed_figures(text, ["current", "ratio"])
-    parameters.update(divider_parameters(divider["current"], divider["ratio"]))
+    # The model takes the current as ngspice gives it, without the temperature coefficient that
+    # the divider row applies, because it is compared with a transistor run that lacks it too.
+    divider = printed_figures(text, ["current_simulated", "ratio"])
+    parameters.update(divider_parameters(divider["current_simulated"], divider["ratio"]))
 
     # COMPARATOR
     text = simulate("trip", os.path.join(ROOT, "benches/model/trip.sp"), folder, header, netlist,
@@ -337,7 +345,9 @@ def run_corner(folder, header, netlist, vdd):
     parameters.update(pump_parameters(points, vdd, quiescent["i_clock_gen"]))
 
     # MODEL
+    started = time.monotonic()
     sweep = sweep_figures(run_model(parameters, vdd, folder), vdd)
+    DECK_SECONDS["model sweep"] = time.monotonic() - started
 
     # TRANSISTORS AT FULL LOAD
     simulate("steady", os.path.join(ROOT, "benches/steady.sp"), folder, header, netlist,
@@ -373,6 +383,8 @@ def main(argv=None):
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    for name, seconds in DECK_SECONDS.items():
+        print(f"deck {name} took {seconds:.0f} s")
     return 0
 
 

@@ -456,11 +456,13 @@ def test_no_load_window_opens_at_the_first_burst_of_the_loop():
     assert figures["ripple_periods"] == 10
 
 
-def test_no_load_first_decision_that_pumps_fails():
-    table = steady_table(settle=0.0, phase=1)
-    with pytest.raises(measure.MeasureError, match="first evaluation"):
+def test_burst_of_the_first_decision_is_left_out():
+    table = steady_table(settle=0.15e-6, phase=1)
+    figures = measure.steady(table, VDD, 0.0, settle=0.15e-6)
+    assert figures["window_us"] == pytest.approx(5.0, abs=1e-3)
+    assert figures["ripple_periods"] == 10
+    with pytest.raises(measure.MeasureError, match="counted"):
         measure.steady(table, VDD, 0.0, settle=0.0)
-    assert measure.steady(table, VDD, 2e-6, settle=0.0)["regulating"] == 1
 
 
 @pytest.mark.parametrize("error", [-1.0, 1.0])
