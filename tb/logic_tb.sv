@@ -41,12 +41,14 @@ module logic_tb #(
   int  pump_edges;
   int  ready_rises;
   real enabled_at;
+  real disabled_at;
 
   always @(EN)
     if (EN !== 1'b1) begin
       evaluated      = 1'b0;
       passed         = 1'b0;
       ready_expected = 1'b0;
+      disabled_at    = $realtime;
     end else begin
       enabled_at = $realtime;
     end
@@ -72,9 +74,11 @@ module logic_tb #(
 
   // The comparator's latch must read "do not pump" from the fall of EN until the first
   // evaluation after enable, whatever the StrongARM held through the disable. It counts only
-  // where the pump gate closes.
+  // where the pump gate closes. An edge less than 5 ns after EN falls is left out, because
+  // CLEAR follows EN through the reset of fresh and two cells (3 ns in the unit-delay netlist),
+  // and EN holds the pump gate in reset at that edge itself.
   always @(posedge CLK)
-    if (!evaluated && BELOW !== 1'b0)
+    if (!evaluated && BELOW !== 1'b0 && $realtime - disabled_at >= 5)
       fail($sformatf("BELOW %b before the first evaluation after enable", BELOW));
 
   // GATED CLOCKS
