@@ -5,7 +5,8 @@ create_clock -name clock -period 100 [get_ports CLK]
 set_clock_transition 1.0 [get_clocks clock]
 
 # INPUTS
-# EN clears every flop and latch and is synchronised before it gates anything.
+# EN clears every flop and latch, and the input clock gate takes it only while CLK is low. It is
+# synchronised before it gates anything else.
 set_false_path -from [get_ports EN]
 set_input_transition 1.0 [get_ports EN]
 

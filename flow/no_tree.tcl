@@ -1,4 +1,4 @@
-# The clock reaches eleven sinks through the synthesised buffer and needs no tree, so the
+# The clock reaches its sinks through the synthesised buffer and clock gate and needs no tree, so the
 # tree builder is shown a virtual clock and inserts nothing.
 delete_clock [all_clocks]
 create_clock -name clock -period 100

@@ -3,7 +3,8 @@ set build $::env(BUILD)
 
 # READ
 # read_verilog -sv keeps the EN clear of the two clock-gate latches as an asynchronous
-# reset ($adlatch), which maps to dlrtn; read_slang turns it into gate logic on CLK.
+# reset ($adlatch), which maps to dlrtn; read_slang turns it into gate logic on CLK. It also
+# defines SYNTHESIS, which takes the kit's integrated clock gate in place of its model.
 yosys read_liberty -lib $liberty
 yosys read_verilog -sv rtl/pulse_skip.sv
 yosys hierarchy -check -top pulse_skip
@@ -17,7 +18,8 @@ yosys hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc
 # CLOCK INPUT BUFFER
 # The CLK pin sees a 1 ns edge through the source impedance. Fed to the flops directly, their
 # clock inverters switch at thresholds that mismatch spreads, and the second synchroniser
-# flop lost its data in some samples at ff_hot, so every flop and gate takes a buffered CLK.
+# flop lost its data in some samples at ff_hot, so the input clock gate, which feeds every flop
+# and gate, takes a buffered CLK.
 yosys iopadmap -bits -inpad sky130_fd_sc_hd__clkbuf_2 X:A pulse_skip/CLK
 
 # OUTPUT DRIVERS

@@ -123,7 +123,9 @@ def test_reset_counts_a_flop_without_reset(tmp_path):
     with open(os.path.join(ROOT, logic_bench.RTL)) as handle:
         text = handle.read()
     broken = tmp_path / "pulse_skip.sv"
-    broken.write_text(text.replace("always_ff @(posedge CLK or negedge EN)", "always_ff @(posedge CLK)"))
+    reset = "always_ff @(posedge clock or negedge EN)"
+    assert text.count(reset) == 1
+    broken.write_text(text.replace(reset, "always_ff @(posedge clock)"))
     testbench = os.path.join(ROOT, logic_bench.BENCHES["reset"][0])
     image = logic_bench.compile_image(str(tmp_path / "reset.vvp"), [str(broken), testbench], [])
     assert logic_bench.run_case(image, "clock_unknown", str(tmp_path / "reset.log"))["unknown_outputs"] > 0
