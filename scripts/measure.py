@@ -513,6 +513,50 @@ def supply_step(table, vdd, settle):
     return windows, {"vout_min": low, "vout_max": high}, steps
 
 
+# DISABLED SUPPLY
+
+DISABLED_SETTLE = 0.5e-6  # left out after each fall of EN
+
+
+def disabled_currents(table, vdd, settle=DISABLED_SETTLE):
+    """Mean supply current in uA over each span in which EN is low, as (fall, end, current).
+
+    A span runs from settle after a fall of EN to the next rise of EN or the end of the record,
+    and its mean is taken over whole periods of CLK, between its first and last rising edges in
+    the span, or over the whole span where CLK does not move. A span that EN starts low belongs
+    to the operating point and is left out. ivdd is i(vvdd), negative for current drawn.
+    """
+    time = column(table, "time")
+    enable = column(table, "en")
+    clock = column(table, "clk")
+    supply = [-current for current in column(table, "ivdd")]
+    level = 0.5 * vdd
+    falls = crossings(time, enable, level, rising=False)
+    rises = crossings(time, enable, level)
+    if not falls:
+        raise MeasureError("EN never falls")
+    spans = []
+    for fall in falls:
+        later = [moment for moment in rises if moment > fall]
+        end = later[0] if later else time[-1]
+        start = fall + settle
+        if not end > start:
+            raise MeasureError(f"EN is low for only {(end - fall) * 1e6:.3g} us from {fall * 1e6:.4g} us")
+        rising = [edge for edge in crossings(time, clock, level) if start <= edge <= end]
+        falling = [edge for edge in crossings(time, clock, level, rising=False) if start <= edge <= end]
+        if len(rising) >= 2:
+            first, last = rising[0], rising[-1]
+        elif not rising and not falling:
+            first, last = start, end
+        else:
+            raise MeasureError(f"the span from {fall * 1e6:.4g} us holds no whole clock period")
+        current = mean_between(time, supply, first, last)
+        if not current > 0:
+            raise MeasureError(f"the supply delivers no current in the span from {fall * 1e6:.4g} us")
+        spans.append((fall, end, current * 1e6))
+    return spans
+
+
 # COMMAND LINE
 
 def environment_number(name):

@@ -502,3 +502,100 @@ def test_supply_step_command_line(tmp_path):
     bad = subprocess.run([sys.executable, script, "supply_step", "--table", str(path), "--vdd", "1.62",
                           "--settle", "1e-6"], capture_output=True, text=True)
     assert bad.returncode != 0 and "not numeric" in bad.stderr
+
+
+# DISABLED SUPPLY
+
+# EN falls at 1.0303 and 5.0471 us, off the clock's phase, and rises at 4.0127 us.
+DISABLED_SPANS = [(1.0303e-6, 4.0127e-6, 1.0e-6), (5.0471e-6, None, 0.25e-6)]
+ENABLED_CURRENT = 30e-6
+TRANSIENT_CURRENT = 50e-6
+
+
+def disabled_table(spans=DISABLED_SPANS, stop=7.5e-6, step=1e-9, clock_until=None):
+    """EN high except in spans, each (fall, rise or None, mean current while low).
+
+    While EN is low the supply draws its mean as a 20 ns pulse of five times it at the start
+    of each clock period, so a window that is not whole periods reads it wrongly, and a
+    transient of TRANSIENT_CURRENT for the first 0.4 us after each fall.
+    """
+    table = {name: [] for name in ("time", "clk", "en", "ivdd")}
+    for index in range(int(round(stop / step)) + 1):
+        t = index * step
+        low = [(fall, mean) for fall, rise, mean in spans if fall <= t and (rise is None or t < rise)]
+        running = clock_until is None or t < clock_until
+        table["time"].append(t)
+        table["clk"].append(square(t, 5e-9, 54e-9) if running else 0.0)
+        table["en"].append(0.0 if low else VDD)
+        if low:
+            fall, mean = low[0]
+            drawn = 5 * mean if (t - 5e-9) % PERIOD < 20e-9 and running else (0.0 if running else mean)
+            if t - fall < 0.4e-6:
+                drawn = TRANSIENT_CURRENT
+        else:
+            drawn = ENABLED_CURRENT
+        table["ivdd"].append(-drawn)
+    return table
+
+
+def test_disabled_currents_known_answer():
+    spans = measure.disabled_currents(disabled_table(), VDD)
+    assert len(spans) == 2
+    for (fall, end, current), (expected_fall, expected_rise, mean) in zip(spans, DISABLED_SPANS):
+        assert fall == pytest.approx(expected_fall, abs=2e-9)
+        assert end == pytest.approx(expected_rise if expected_rise else 7.5e-6, abs=2e-9)
+        assert current == pytest.approx(mean * 1e6, rel=0.01)
+
+
+def test_disabled_currents_in_either_order():
+    swapped = [(1.0303e-6, 4.0127e-6, 0.25e-6), (5.0471e-6, None, 1.0e-6)]
+    currents = [current for *_, current in measure.disabled_currents(disabled_table(swapped), VDD)]
+    assert currents == pytest.approx([0.25, 1.0], rel=0.01)
+
+
+def test_disabled_currents_leave_out_the_settling():
+    early = measure.disabled_currents(disabled_table(), VDD, settle=0.1e-6)
+    assert early[0][2] > 2.0
+
+
+def test_disabled_currents_with_the_clock_stopped():
+    table = disabled_table(clock_until=5.2e-6)
+    currents = [current for *_, current in measure.disabled_currents(table, VDD)]
+    assert currents == pytest.approx([1.0, 0.25], rel=0.01)
+
+
+def test_disabled_currents_skip_the_operating_point_span():
+    table = disabled_table(spans=[(0.0, 0.2e-6, 3e-6)] + DISABLED_SPANS)
+    assert table["en"][0] == 0.0
+    currents = [current for *_, current in measure.disabled_currents(table, VDD)]
+    assert currents == pytest.approx([1.0, 0.25], rel=0.01)
+
+
+def test_disabled_currents_need_a_fall_of_enable():
+    with pytest.raises(measure.MeasureError):
+        measure.disabled_currents(disabled_table(spans=[]), VDD)
+
+
+def test_disabled_currents_short_span_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.disabled_currents(disabled_table(spans=[(1.0303e-6, 1.4e-6, 1e-6)]), VDD)
+
+
+def test_disabled_currents_clock_stopping_inside_the_window_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.disabled_currents(disabled_table(clock_until=5.6e-6), VDD)
+
+
+def test_disabled_currents_supply_sign_is_checked():
+    table = disabled_table()
+    table["ivdd"] = [-value for value in table["ivdd"]]
+    with pytest.raises(measure.MeasureError):
+        measure.disabled_currents(table, VDD)
+
+
+@pytest.mark.parametrize("name", ["time", "clk", "en", "ivdd"])
+def test_disabled_currents_missing_column_fails(name):
+    table = disabled_table()
+    del table[name]
+    with pytest.raises(measure.MeasureError):
+        measure.disabled_currents(table, VDD)
