@@ -83,6 +83,17 @@ No-load supply current of each block over whole ripple periods, from `make idle-
 | pulse_skip | 1.362 | 1.916 |
 | whole macro | 3.279 | 4.715 |
 
+### Supply current while disabled
+
+While EN is low every flop and latch of pulse_skip is held in reset, and the kit's integrated clock gate (sky130_fd_sc_hd__dlclkp_1) behind the CLK input buffer stops their clock. Its latch takes EN only while CLK is low, so every gated pulse is a whole high time of CLK. The disabled bench (`benches/disabled.sp`, read by no row) holds EN low, runs CLK for 5 us and then stops it low, and prints the mean supply current over whole clock periods from 1 to 5 us and from 6 to 8 us. The figures come from `signoff sim signoff/agrafe_pump.toml disabled --corner C` on commit 8fb425c (schematic).
+
+| Corner | CLK running (uA) | CLK stopped (uA) |
+|---|---:|---:|
+| tt | 0.233 | 0.002 |
+| ff_hot | 1.052 | 0.554 |
+
+With CLK running, the CLK input buffer and the clock input of the gate draw 0.158 and 0.072 uA at tt, and 0.398 and 0.101 uA at ff_hot. The rest at ff_hot is leakage, mostly of clock_gen (0.350 uA) and the comparator (0.173 uA), which CLK does not change. Before the gate, on commit 8373bed, the clock ran to all seven flops and latches, and the macro drew 1.086 uA at tt and 2.096 uA at ff_hot with CLK running.
+
 ### Crossings
 
 Each block's shortest bench at the crossings of the ranges, from `make crossings` on commit 0cfb1cf. The start-up bench stands for pulse_skip and the loop. Every row is met at every crossing.
@@ -178,7 +189,7 @@ The planted layout fault (tests/faults/layout_contact.patch) drops the via2 that
 The logic bench runs pulse_skip in Icarus around the behavioural model of the macro, once as RTL and once as the synthesised netlist on the kit's functional cell models with a unit delay on every flop. The model runs with its default parameters, not those fitted at a corner, since no analog corner bears on the logic's function. A reference of the loop predicts CLKP and READY at each rising edge of CLK from the comparator's decision, and every case checks the following:
 
 - CLKP and READY follow the reference at every rising edge of CLK.
-- BELOW is low at every rising edge of CLK from the fall of EN until the first evaluation after enable.
+- BELOW is low at every rising edge of CLK from 5 ns after the fall of EN until the first evaluation after enable. EN holds the pump gate in reset at an earlier edge, and CLEAR follows EN through three cells.
 - Each pulse of CLKC and CLKP starts with a rising edge of CLK and lasts its high time, unless EN cuts it.
 - CLKC, CLKP, READY and CLEAR are never unknown once EN has been low.
 - READY rises only with the model's output at 3.8 V or more, and the output stays within 3.8 to 4.2 V while READY is high.

@@ -167,3 +167,11 @@ The gmin of 1e-10 S that had made the steady bench's operating point converge in
 ## Decision figure missed the burst that opens the window
 
 The first version of the steady bench's decision_overlap_mv took only the comparator evaluations inside the ripple window. The evaluation that starts the window's first burst falls 50 ns before it, so in a window of one ripple period with single-cycle bursts no pumping evaluation was left, and the measurement refused the no-load run at ff_hot, mismatch sample 2, in the CI run of commit af67404, which failed that sign-off. The figure now takes the evaluations from one clock period before the window, and a test holds a one-period window in which only the evaluation of the opening burst, taken before the window, is wrong.
+
+## Disabled macro drew 1.1 uA from its clock
+
+With EN low and CLK running, the whole macro drew 1.086 uA at tt and 2.096 uA at ff_hot, where it drew 0.004 and 0.553 uA with CLK stopped (disabled bench, commit 8373bed). Split per cell, 1.08 uA at tt came from pulse_skip: 0.34 uA from the CLK input buffer and 0.74 uA from the clock inputs of its seven flops and latches, all held in reset. The kit's integrated clock gate now stops their clock while EN is low, and the figures with CLK running fell to 0.233 uA at tt and 1.052 uA at ff_hot (commit 8fb425c).
+
+## Logic bench read BELOW 1 ns after EN fell
+
+With the clock gate in place, the enable_phase case on the synthesised netlist counted one failure: EN fell 1 ns before a rising edge of CLK just after a decision to pump, and BELOW was still high at that edge. CLEAR follows EN through the reset of fresh and two cells, 3 ns in the unit-delay netlist, so no netlist could pass that check, and the netlist before the gate had passed it only because its last decision there happened to be "do not pump". EN holds the pump gate in reset at that edge itself, and the reference checks that CLKP stays low. The check now leaves out a rising edge of CLK less than 5 ns after EN falls.
