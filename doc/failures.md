@@ -173,3 +173,11 @@ The first version of the steady bench's decision_overlap_mv took only the compar
 After a long disable every floating node of a stage rests at its DC level (tt: the stage-1 flying nodes at 1.57 V, the well_boost nodes at 1.65 V, the PMOS gates near V1 and the well rail WR1 at 1.20 V). The first rising edge of CLKP then lifts the flying, PMOS-gate and well_boost nodes by about 0.9 VDD within a nanosecond, and only the drain junctions raise a well rail (about 90 fF) that fast. Through the 0.5 um well_boost PMOS, WR1 rose a further 0.26 V in the next 50 ns. In the start-up bench at tt, RA lifted H1A and H2B 0.86 V over their rails and PB lifted the flying and well_boost nodes up to 0.91 V over theirs, and that first pump period sent 0.43 pC of the 0.50 pC that the PNPs put into the substrate from EN to READY.
 
 Two trial decks at tt, with ideal elements, showed why a precharge does not mend it. With the rails held at VDD while disabled, the floating nodes settled at the rail too, and the first lift still stood 0.90 V over it. With a 600 fF capacitor from each rail to EN, which raised WR1 to 2.73 V before the first edge, the flying and PMOS-gate nodes stayed within 0.6 V, but the well_boost nodes follow a raised rail to within about 0.8 V through their own PMOS and still stood 0.77 V over it. Reordering the first edges was not tried, since any order lifts some node by a full swing while its rail has not risen. The start-up bench now prints fwd_enable_to_ready and substrate_charge_pc, and the item stays open until the first lifts are softened, by a phase swing that ramps over the first cycles or by a well_boost that raises its rail faster.
+
+## Disabled macro drew 1.1 uA from its clock
+
+With EN low and CLK running, the whole macro drew 1.086 uA at tt and 2.096 uA at ff_hot, where it drew 0.004 and 0.553 uA with CLK stopped (disabled bench, commit 8373bed). Split per cell, 1.08 uA at tt came from pulse_skip: 0.34 uA from the CLK input buffer and 0.74 uA from the clock inputs of its seven flops and latches, all held in reset. The kit's integrated clock gate now stops their clock while EN is low, and the figures with CLK running fell to 0.233 uA at tt and 1.052 uA at ff_hot (commit 8fb425c).
+
+## Logic bench read BELOW 1 ns after EN fell
+
+With the clock gate in place, the enable_phase case on the synthesised netlist counted one failure: EN fell 1 ns before a rising edge of CLK just after a decision to pump, and BELOW was still high at that edge. CLEAR follows EN through the reset of fresh and two cells, 3 ns in the unit-delay netlist, so no netlist could pass that check, and the netlist before the gate had passed it only because its last decision there happened to be "do not pump". EN holds the pump gate in reset at that edge itself, and the reference checks that CLKP stays low. The check now leaves out a rising edge of CLK less than 5 ns after EN falls.
