@@ -10,7 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
 from measure import (CLOCK_LEVEL_SHARE, MeasureError, column, mean_between,  # noqa: E402
-                     read_table, ripple_window)
+                     read_table, ripple_window, steady_settle)
 
 OUT = os.path.join("build", "idle_share")
 TOP = "agrafe_pump"
@@ -181,7 +181,7 @@ def configuration(text, deck, bench="steady", new=False):
 
 # FIGURES
 
-def shares(table, settle=0.0):
+def shares(table, settle=steady_settle(0.0)):
     """Mean supply current of each block and of the whole macro, uA, over whole ripple periods
     from the first burst after settle, as the steady bench takes its no-load figures."""
     time = column(table, "time")

@@ -86,7 +86,8 @@ def test_a_garbled_top_level_is_refused():
 def bench_variant(text):
     ports = idle_share.top_ports(source("cells", "agrafe_pump.spice"))
     includes = {"../cells/agrafe_pump.spice": "agrafe_pump_share.spice",
-                "../cells/pump_core.spice": "../../cells/pump_core.spice"}
+                "../cells/pump_core.spice": "../../cells/pump_core.spice",
+                "burst_counter.inc": "../../benches/burst_counter.inc"}
     return idle_share.split_bench(text, ports, includes)
 
 
