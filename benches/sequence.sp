@@ -22,28 +22,38 @@ Fload vout 0 Vsense 1
 Iload 0 load_sense PWL(0 0 {tstep} 0 {tstep + 10n} 5u {tback} 5u {tback + 10n} 0)
 
 * SCHEDULE
-* No load until READY and one ripple period after it (bursts near 7 and 16 us at tt), 5 uA from
-* tstep, and back to no load at tback for one more period (bursts near 55, 64 and 73 us at tt).
-* The first disable starts 20 ns after a rising CLK edge that passed no pump edge.
-.param tstep = 20u
-.param toff1 = {toff1_start}
-.param ton1 = {toff1_start + 2u}
-.param toff2 = 34.025u
-.param ton2 = 44.025u
-.param tback = 54u
-.param tstop = 78u
-.param toff1_start = 26.025u
+* The times hold at tt, where the run takes place, each with a margin of a few ripple periods
+* at 5 uA. EN rises at 0.5 us and READY about 3.2 us later. The no-load window takes the bursts
+* near 7.2 and 16.2 us, and the load steps to 5 uA at tstep. The 2 us disable starts 20 ns
+* after a rising CLK edge that passed no pump edge, the 10 us disable after a window of a few
+* bursts that follows READY, and the load falls back at tback. The run stops at the second burst
+* start after tback, which ends the last window, a whole no-load ripple period.
+.param tstep = 17u
+.param toff1 = 19.025u
+.param ton1 = {toff1 + 2u}
+.param toff2 = {ton1 + 4.5u}
+.param ton2 = {toff2 + 10u}
+.param tback = {ton2 + 6u}
+.param tstop = {tback + 25u}
 Ven en_source 0 PWL(0 0 0.5u 0 0.501u {vdd} {toff1} {vdd} {toff1 + 1n} 0 {ton1} 0 {ton1 + 1n} {vdd}
 + {toff2} {vdd} {toff2 + 1n} 0 {ton2} 0 {ton2 + 1n} {vdd})
 
+* END OF THE RUN
+Bclkp_copy clkp_copy 0 V = v(xdut.clkp)
+Xcounter clkp_copy count burst_counter vdd={vdd} settle={tback}
+.include burst_counter.inc
+Bstop_margin stop_margin 0 V = v(count) - 1.5
 .tran 5n {tstop}
 
 .control
 set wr_singlescale
 set wr_vecnames
+stop when v(stop_margin) > 0
+save clk en ready vout i(vsense) i(vvdd) xdut.clkp stop_margin
 run
 let clkp = v(xdut.clkp)
 let iload = i(vsense)
-wrdata sequence.dat clk clkp en ready vout iload
+let ivdd = i(vvdd)
+wrdata sequence.dat clk clkp en ready vout iload ivdd
 .endc
 .end

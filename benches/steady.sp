@@ -45,13 +45,12 @@ Cready ready 0 5f
 .ic v(xdut.xcore.wr2)={v1p + 0.9*vdd} v(xdut.xcore.w2a)={v1p} v(xdut.xcore.w2b)={v1p + 0.9*vdd}
 
 * DIVIDER IN LONG OPERATION
-* At the operating point FB sits on the divider's own ratio. In long operation each burst lifts
-* it a little more than that through the compensation capacitors, and the excess relaxes
-* through the string in about 15 us, so that just before a burst FB sits about 0.3 mV below the
-* ratio at tt (0.6 mV at ss_cold, 0.2 mV above it at ff_hot, from the long runs). FB starts
-* there, and the operating point puts both strings on straight lines to it.
-.param kick = -0.3m
-.ic v(xdut.fb)={0.30023*vop + kick}
+* Once the comparator clocks, its kick lifts the mean of FB by about 4 mV (3 to 5 mV over the
+* corners), and the string bleeds that away with a time constant of about 6 us, so that in long
+* operation FB sits 0.9 mV above 0.3 VOUT, the ratio that ngspice gives the string. The
+* operating point has no clock, so FB starts 4 mV below that ratio, and the operating point
+* puts both strings on straight lines to it.
+.ic v(xdut.fb)={0.3*vop + 0.9m - 4m}
 
 * With the cells extracted, whose transistor terminals come in the layout's order, ngspice's
 * stepped gmin failed at tt and in one mismatch sample at ss_cold, and the operating point fell
@@ -62,14 +61,15 @@ Cready ready 0 5f
 .option itl1=1000 gminsteps=1
 
 * WINDOW
-* The run stops at a burst start counted from settle on: with no load the second one, so the
-* window is exactly one ripple period, and with a load the fourth, three periods. With no load
-* settle leaves out a burst that the first decision starts. tstop only bounds a run that never
-* gets there, which then fails in the measurement.
+* The run stops at a burst start counted from settle on: with no load the third one, and the
+* window is the ripple period between the second and the third, and with a load the fourth, so
+* that the window holds three periods. With no load settle leaves out a burst that the first
+* decision starts, and the first period that the loop starts lifts VOUT 3 to 5 mV more than later
+* ones do. tstop only bounds a run that never gets there, which then fails in the measurement.
 .param settle = {iload < 1e-6 ? 0.45u : 1u}
-.param starts = {iload < 1e-6 ? 2 : 4}
+.param starts = {iload < 1e-6 ? 3 : 4}
 .param stop_count = {starts - 0.5}
-.param tstop = {iload < 1e-6 ? 40u : 12u}
+.param tstop = {iload < 1e-6 ? 45u : 12u}
 Bclkp_copy clkp_copy 0 V = v(xdut.clkp)
 Xcounter clkp_copy count burst_counter vdd={vdd} settle={settle}
 Bstop_margin stop_margin 0 V = v(count) - stop_count

@@ -326,14 +326,24 @@ def steady_settle(iload):
     return 1e-6 if iload > 0 else 0.45e-6
 
 
+def steady_skip(iload):
+    """Burst starts after settle left out of the steady window: with no load the first ripple
+    period, whose burst lifts the output a little more than later ones."""
+    return 0 if iload > 0 else 1
+
+
 def check_burst_count(table, starts):
-    """The bench's burst counter, which stopped the run, must agree with the starts found here."""
-    counted = column(table, "count")[-1]
-    if abs(counted - starts) > 0.25:
-        raise MeasureError(f"the bench counted {counted:.3g} burst starts where {starts} were found")
+    """The bench's burst counter must agree with the starts found here.
+
+    The counter steps by one at each start, and the bench stops the run as it passes half a
+    step short of its last start, so the table ends with it between N - 0.5 and N.
+    """
+    counted = math.floor(column(table, "count")[-1] + 0.5)
+    if counted != starts:
+        raise MeasureError(f"the bench counted {counted} burst starts where {starts} were found")
 
 
-def steady(table, vdd, iload, settle):
+def steady(table, vdd, iload, settle, skip=0):
     """Figures over whole ripple periods from the first burst after settle.
 
     The bench presets every pump-core node at the level where a burst leaves it, so the first
@@ -343,9 +353,9 @@ def steady(table, vdd, iload, settle):
     time = column(table, "time")
     level = CLOCK_LEVEL_SHARE * vdd
     start, stop, periods, regulating = ripple_window(
-        time, column(table, "clk"), column(table, "clkp"), level, settle)
+        time, column(table, "clk"), column(table, "clkp"), level, settle, skip=skip)
     if regulating:
-        check_burst_count(table, periods + 1)
+        check_burst_count(table, periods + 1 + skip)
     vout = column(table, "vout")
     supply = [-current for current in column(table, "ivdd")]
     vout_mean = mean_between(time, vout, start, stop)
@@ -466,6 +476,13 @@ def disables_on_skip(table, vdd):
 
 
 def sequence(table, vdd, settle):
+    """Mean output in each enabled span of constant load, output at each rise of READY, whether
+    each disable starts on a skipped cycle, and the supply current of each disabled span.
+
+    A span that READY rises in opens its window settle after READY; one that a load step opens
+    takes its window from the first burst start after the step, since the loop is already
+    regulating there.
+    """
     time = column(table, "time")
     _, readies = enable_and_ready(table, vdd)
     windows, at_ready = [], []
@@ -475,13 +492,13 @@ def sequence(table, vdd, settle):
         ready = [moment for moment in readies if start <= moment < stop]
         if ready:
             at_ready.append(value_at(time, column(table, "vout"), ready[0]))
-        begin = max([start] + ready[:1]) + settle
+        begin = ready[0] + settle if ready else start
         first, last, _, _ = ripple_window(
             time, column(table, "clk"), column(table, "clkp"), CLOCK_LEVEL_SHARE * vdd, begin, stop)
         windows.append((load, mean_between(time, column(table, "vout"), first, last)))
     if not windows:
         raise MeasureError("no enabled span in the record")
-    return windows, at_ready, disables_on_skip(table, vdd)
+    return windows, at_ready, disables_on_skip(table, vdd), disabled_currents(table, vdd)
 
 
 def no_reference(table, vdd, shortest=5e-6):
@@ -625,7 +642,7 @@ def main(argv=None):
         if options.bench == "steady":
             iload = options.iload if options.iload is not None else environment_number("SIGNOFF_ILOAD")
             settle = options.settle if options.settle is not None else steady_settle(iload)
-            print_figures(steady(table, vdd, iload, settle))
+            print_figures(steady(table, vdd, iload, settle, steady_skip(iload)))
         elif options.bench == "startup":
             print_figures(startup(table, vdd, 2e-6 if options.settle is None else options.settle))
         elif options.bench == "no_reference":
@@ -641,7 +658,7 @@ def main(argv=None):
                 print(f"step from {before:.3g} to {after:.3g} V")
                 print(f"fwd_after_step = {value:.6g}")
         else:
-            windows, at_ready, on_skip = sequence(
+            windows, at_ready, on_skip, disabled = sequence(
                 table, vdd, 2e-6 if options.settle is None else options.settle)
             for load, value in windows:
                 print(f"window at {load * 1e6:.3g} uA")
@@ -650,6 +667,9 @@ def main(argv=None):
                 print(f"vout_at_ready = {value:.6g}")
             for flag in on_skip:
                 print(f"disable_on_skip = {flag}")
+            for fall, end, current in disabled:
+                print(f"disabled {(end - fall) * 1e6:.3g} us from {fall * 1e6:.4g} us")
+                print(f"disabled_current = {current:.6g}")
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

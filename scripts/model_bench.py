@@ -10,7 +10,7 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
-from measure import MeasureError, read_table, steady, steady_settle  # noqa: E402
+from measure import MeasureError, read_table, steady, steady_settle, steady_skip  # noqa: E402
 
 FREQUENCY = 10e6   # Hz, CLK of every bench
 VREF = 1.2         # V
@@ -353,7 +353,7 @@ def run_corner(folder, header, netlist, vdd):
     simulate("steady", os.path.join(ROOT, "benches/steady.sp"), folder, header, netlist,
              {"iload": FULL_LOAD})
     transistors = steady(read_table(os.path.join(folder, "steady.dat")), vdd, FULL_LOAD,
-                         steady_settle(FULL_LOAD))
+                         steady_settle(FULL_LOAD), steady_skip(FULL_LOAD))
 
     figures["vout_error_pct"] = vout_error_pct(sweep["model_vout_5u"], transistors["vout_mean"])
     figures.update(sweep)

@@ -144,7 +144,7 @@ def test_shares_known_answer():
     for net, mean in BLOCK_CURRENTS.items():
         assert currents[net] == pytest.approx(mean * 1e6, rel=1e-3)
     assert total == pytest.approx(3.5, rel=1e-3)
-    assert periods >= 6
+    assert periods >= 5
     assert window == pytest.approx(periods * BURST * PERIOD * 1e6, rel=1e-6)
 
 

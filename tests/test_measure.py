@@ -234,11 +234,26 @@ def test_sequence_windows_follow_enable_and_load():
     table["en"] = [0.0 if 5e-6 <= t < 6e-6 else VDD for t in time]
     table["iload"] = [5e-6 if t >= 8e-6 else 0.0 for t in time]
     table["ready"] = [VDD if 0.3e-6 <= t < 5e-6 or t >= 6.5e-6 else 0.0 for t in time]
-    windows, at_ready, on_skip = measure.sequence(table, VDD, settle=0.5e-6)
+    windows, at_ready, on_skip, disabled = measure.sequence(table, VDD, settle=0.5e-6)
     assert [round(load * 1e6, 3) for load, _ in windows] == [0.0, 0.0, 5.0]
     assert all(value == pytest.approx(4.0, abs=2e-3) for _, value in windows)
     assert len(at_ready) == 2
     assert on_skip == [1]
+    assert len(disabled) == 1 and disabled[0][0] == pytest.approx(5e-6, abs=2e-9)
+    assert disabled[0][2] == pytest.approx(10.0, abs=5.0)
+
+
+def test_window_after_a_load_step_opens_at_the_step():
+    table = steady_table(stop=12e-6)
+    time = table["time"]
+    table["en"] = [0.0 if 5e-6 <= t < 6e-6 else VDD for t in time]
+    table["iload"] = [5e-6 if t >= 8e-6 else 0.0 for t in time]
+    table["ready"] = [VDD if 0.3e-6 <= t < 5e-6 or t >= 6.5e-6 else 0.0 for t in time]
+    # 0.1 V low for the first 0.5 us after the step, and 4.0 V after it.
+    table["vout"] = [3.9 if 8e-6 <= t < 8.5e-6 else 4.0 for t in time]
+    windows, _, _, _ = measure.sequence(table, VDD, settle=0.5e-6)
+    whole = 11.5025e-6 - 8.0025e-6  # the last burst start in the record
+    assert windows[2][1] == pytest.approx(4.0 - 0.1 * 0.4975e-6 / whole, abs=1e-4)
 
 
 def test_load_ramp_joins_the_span_after_it():
@@ -463,6 +478,12 @@ def test_burst_of_the_first_decision_is_left_out():
     assert figures["ripple_periods"] == 10
     with pytest.raises(measure.MeasureError, match="counted"):
         measure.steady(table, VDD, 0.0, settle=0.0)
+
+
+def test_burst_counter_stopped_half_a_step_short_agrees():
+    table = steady_table()
+    table["count"][-1] -= 0.49
+    assert measure.steady(table, VDD, 2e-6, settle=1e-6)["regulating"] == 1
 
 
 @pytest.mark.parametrize("error", [-1.0, 1.0])
