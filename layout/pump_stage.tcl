@@ -83,20 +83,29 @@ box values -4.87um [expr {$yp - 3.06}]um 4.87um [expr {$yp + 2.88}]um
 sky130::mvsubconn_guard_draw
 
 # WIRING
+# Each gate wire leaves the column outside its switch lead, with a well wire between them (NW
+# above, PW below). A gate edge coupled into a lead is counted as reverse charge by the probe
+# on that lead.
 foreach side {-1 1} {
     # output switch
     set x [expr {$side * 1.935}]
     set outer [expr {$x - $side * 0.79}]
-    rect metal1 [expr {$x - 0.905}] [expr {$yp - 1.45}] [expr {$x + 0.905}] [expr {$yp - 1.1}]
-    rect metal1 [expr {$x - 0.905}] [expr {$yp - 1.1}] [expr {$x - 0.675}] [expr {$yp - 0.9}]
-    rect metal1 [expr {$x + 0.675}] [expr {$yp - 1.1}] [expr {$x + 0.905}] [expr {$yp - 0.9}]
+    rect metal1 [expr {$x - 0.905}] [expr {$yp - 1.85}] [expr {$x + 0.905}] [expr {$yp - 1.5}]
+    rect metal1 [expr {$x - 0.905}] [expr {$yp - 1.5}] [expr {$x - 0.675}] [expr {$yp - 0.9}]
+    rect metal1 [expr {$x + 0.675}] [expr {$yp - 1.5}] [expr {$x + 0.905}] [expr {$yp - 0.9}]
     rect metal1 [expr {$x - 0.625}] [expr {$yp + 0.775}] [expr {$x + 0.625}] [expr {$yp + 1.005}]
     stack $x [expr {$yp - 0.18}]
-    via $outer [expr {$yp - 1.275}]
-    rect metal2 [expr {$outer - 0.15}] [expr {$yp - 1.275}] [expr {$outer + 0.15}] 16.2
+    via $outer [expr {$yp - 1.675}]
+    set lead [expr {$side * 0.55}]
+    rect metal2 [expr {min($outer, $lead) - 0.15}] [expr {$yp - 1.825}] [expr {max($outer, $lead) + 0.15}] [expr {$yp - 1.525}]
+    rect metal2 [expr {$lead - 0.15}] [expr {$yp - 1.825}] [expr {$lead + 0.15}] 16.2
     set gate [expr {$x + $side * 0.4}]
     via $gate [expr {$yp + 0.89}]
-    rect metal2 [expr {$gate - 0.15}] [expr {$yp + 0.89}] [expr {$gate + 0.15}] 16.2
+    set gatewire [expr {$side * 3.3}]
+    rect metal2 [expr {min($gate, $gatewire) - 0.15}] [expr {$yp + 0.74}] [expr {max($gate, $gatewire) + 0.15}] [expr {$yp + 1.04}]
+    rect metal2 [expr {$gatewire - 0.15}] [expr {$yp + 0.74}] [expr {$gatewire + 0.15}] 16.2
+    via $x [expr {$yp + 1.585}]
+    rect metal2 [expr {$x - 0.15}] [expr {$yp + 1.585}] [expr {$x + 0.15}] 16.2
     rect mcon [expr {$x - 0.085}] [expr {$yp + 1.5}] [expr {$x + 0.085}] [expr {$yp + 1.67}]
     rect metal1 [expr {$x - 0.3}] [expr {$yp + 1.44}] [expr {$x + 0.3}] [expr {$yp + 1.73}]
 
@@ -110,10 +119,14 @@ foreach side {-1 1} {
     via $bridge [expr {$yn - 1.0}]
     rect metal2 [expr {$bridge - 0.1}] -16.2 [expr {$bridge + 0.1}] [expr {$yn - 1.0}]
     via $x [expr {$yn - 1.66}]
-    rect metal2 [expr {$x - 0.1}] -16.2 [expr {$x + 0.1}] [expr {$yn - 1.66}]
+    set gatewire [expr {$side * 3.3}]
+    rect metal2 [expr {min($x, $gatewire) - 0.15}] [expr {$yn - 1.81}] [expr {max($x, $gatewire) + 0.15}] [expr {$yn - 1.51}]
+    rect metal2 [expr {$gatewire - 0.15}] -16.2 [expr {$gatewire + 0.15}] [expr {$yn - 1.51}]
     set tap [expr {$x + $side * 1.065}]
     rect mcon [expr {$tap - 0.085}] [expr {$yn - 0.085}] [expr {$tap + 0.085}] [expr {$yn + 0.085}]
-    rect metal1 [expr {$tap - 0.115}] [expr {$yn - 0.4}] [expr {$tap + 0.115}] [expr {$yn + 0.4}]
+    rect metal1 [expr {$tap - 0.115}] [expr {$yn - 2.3}] [expr {$tap + 0.115}] [expr {$yn + 0.4}]
+    via $tap [expr {$yn - 2.3}]
+    rect metal2 [expr {$tap - 0.15}] -16.2 [expr {$tap + 0.15}] [expr {$yn - 2.3}]
     set ring [expr {$side * 3.5}]
     rect mcon [expr {$ring - 0.085}] [expr {$yn - 4.515}] [expr {$ring + 0.085}] [expr {$yn - 4.345}]
     rect metal1 [expr {$ring - 0.3}] [expr {$yn - 4.575}] [expr {$ring + 0.3}] [expr {$yn - 4.285}]
@@ -129,14 +142,14 @@ foreach side {-1 1} {
 set tab [expr {$mimx + 16.93}]
 pin INA metal2 -0.6 -16.2 -0.4 -15.8
 pin INB metal2 0.4 -16.2 0.6 -15.8
-pin OUTA metal2 -1.295 15.8 -0.995 16.2
-pin OUTB metal2 0.995 15.8 1.295 16.2
+pin OUTA metal2 -0.7 15.8 -0.4 16.2
+pin OUTB metal2 0.4 15.8 0.7 16.2
 pin PA metal3 [expr {-$tab}] -1 [expr {0.4 - $tab}] 1
 pin PB metal3 [expr {$tab - 0.4}] -1 $tab 1
-pin GA metal2 -1.45 -16.2 -1.25 -15.8
-pin GB metal2 1.25 -16.2 1.45 -15.8
-pin HA metal2 -2.485 15.8 -2.185 16.2
-pin HB metal2 2.185 15.8 2.485 16.2
+pin GA metal2 -3.45 -16.2 -3.15 -15.8
+pin GB metal2 3.15 -16.2 3.45 -15.8
+pin HA metal2 -3.45 15.8 -3.15 16.2
+pin HB metal2 3.15 15.8 3.45 16.2
 pin PW metal1 -2.53 [expr {$yn - 0.4}] -2.3 [expr {$yn + 0.4}]
 pin DNW metal1 -3.8 [expr {$yn - 4.575}] -3.2 [expr {$yn - 4.285}]
 pin NW metal1 -2.235 [expr {$yp + 1.44}] -1.635 [expr {$yp + 1.73}]
