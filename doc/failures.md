@@ -167,3 +167,7 @@ The gmin of 1e-10 S that had made the steady bench's operating point converge in
 ## Decision figure missed the burst that opens the window
 
 The first version of the steady bench's decision_overlap_mv took only the comparator evaluations inside the ripple window. The evaluation that starts the window's first burst falls 50 ns before it, so in a window of one ripple period with single-cycle bursts no pumping evaluation was left, and the measurement refused the no-load run at ff_hot, mismatch sample 2, in the CI run of commit af67404, which failed that sign-off. The figure now takes the evaluations from one clock period before the window, and a test holds a one-period window in which only the evaluation of the opening burst, taken before the window, is wrong.
+
+## Gate wires beside the switch leads read as reverse charge
+
+With the four pump cells extracted, the reverse share at tt rose from 0.82% to 1.45% (signoff sim reversion, commit c3b6cd3). With pump_stage alone extracted it was 1.41%, and gate_boost, pgate_boost or well_boost alone left every lead within 0.03 points of the schematic. The rise was displacement current through the drawn capacitance between each switch lead and a net that moves beside it, which the probe on the lead counts whenever it flows backwards. Each boosted gate wire ran in metal2 0.65 um beside its lead for 10 um (0.64 fF from GA to INA, 0.59 fF from HA to OUTA), and the flying node coupled 0.31 fF to INA and 0.45 fF to OUTA, 0.28 fF of each between the source and drain contacts of the kit's device. With those couplings taken out of the extracted netlist every share fell back to the schematic's, so no switch conducted for longer. The gate wires now leave the column outside their leads with a PW or NW wire between them, and the output switch's source strap sits further from its drain, which brought the gate couplings to 0.14 and 0.18 fF, the flying node's to OUTA to 0.41 fF, and the reverse share at tt to 1.27% (commit 0893d75). What remains above the schematic, about 0.3 points on the input switches and 0.45 on the output switches, is mostly the coupling of the flying node inside the switch itself.
