@@ -181,3 +181,7 @@ With EN low and CLK running, the whole macro drew 1.086 uA at tt and 2.096 uA at
 ## Logic bench read BELOW 1 ns after EN fell
 
 With the clock gate in place, the enable_phase case on the synthesised netlist counted one failure: EN fell 1 ns before a rising edge of CLK just after a decision to pump, and BELOW was still high at that edge. CLEAR follows EN through the reset of fresh and two cells, 3 ns in the unit-delay netlist, so no netlist could pass that check, and the netlist before the gate had passed it only because its last decision there happened to be "do not pump". EN holds the pump gate in reset at that edge itself, and the reference checks that CLKP stays low. The check now leaves out a rising edge of CLK less than 5 ns after EN falls.
+
+## Gate wires beside the switch leads read as reverse charge
+
+With the four pump cells extracted, the reverse share at tt rose from 0.82% to 1.45% (signoff sim reversion, commit c3b6cd3). With pump_stage alone extracted it was 1.41%, and gate_boost, pgate_boost or well_boost alone left every lead within 0.03 points of the schematic. The rise was displacement current through the drawn capacitance between each switch lead and a net that moves beside it, which the probe on the lead counts whenever it flows backwards. Each boosted gate wire ran in metal2 0.65 um beside its lead for 10 um (0.64 fF from GA to INA, 0.59 fF from HA to OUTA), and the flying node coupled 0.31 fF to INA and 0.45 fF to OUTA, 0.28 fF of each between the source and drain contacts of the kit's device. With those couplings taken out of the extracted netlist every share fell back to the schematic's, so no switch conducted for longer. The gate wires now leave the column outside their leads with a PW or NW wire between them, and the output switch's source strap sits further from its drain, which brought the gate couplings to 0.14 and 0.18 fF, the flying node's to OUTA to 0.41 fF, and the reverse share at tt to 1.27% (commit 0893d75). What remains above the schematic, about 0.3 points on the input switches and 0.45 on the output switches, is mostly the coupling of the flying node inside the switch itself.
