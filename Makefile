@@ -1,7 +1,7 @@
 BUILD := build
 KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all layout layout-png datasheet-plots logic flow test signoff model reversion-corners crossings idle-share clean
+.PHONY: all layout layout-png datasheet-plots logic flow test signoff model reversion-corners crossings idle-share op-check long-runs comparator-tolerance clean
 
 LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -75,6 +75,19 @@ crossings: all
 # Each block's share of the no-load supply current at tt and ff_hot, outside CI.
 idle-share: all
 	python3 scripts/idle_share.py
+
+# The operating point of every steady and supply-step run of the sign-off, runs cut to 0.1 us.
+op-check: all
+	python3 scripts/op_check.py
+
+# From the decks of the sign-off in build/signoff, outside CI: long steady runs whose first
+# window is compared with one 50 us later, and the runs whose comparator decisions crossed
+# furthest again at reltol 1e-4.
+long-runs:
+	python3 scripts/rerun_steady.py long
+
+comparator-tolerance:
+	python3 scripts/rerun_steady.py tolerance
 
 clean:
 	rm -f $(BUILD)/pulse_skip.*
