@@ -21,6 +21,12 @@ Vsense load_sense 0 0
 Fload vout 0 Vsense 1
 Iload 0 load_sense PWL(0 0 {tstep} 0 {tstep + 10n} 5u {tback} 5u {tback + 10n} 0)
 
+* OUTPUT BEFORE ENABLE
+* The output starts at 3.0 V, as after a long disable, so the first enable pumps it the last
+* volt to regulation. The start-up bench enables from the DC state at every corner.
+.ic v(vout)=3.0
+.option itl1=1000 gminsteps=1
+
 * SCHEDULE
 * The times hold at tt, where the run takes place, each with a margin of a few ripple periods
 * at 5 uA. EN rises at 0.5 us and READY about 3.2 us later. The no-load window takes the bursts
@@ -28,7 +34,7 @@ Iload 0 load_sense PWL(0 0 {tstep} 0 {tstep + 10n} 5u {tback} 5u {tback + 10n} 0
 * after a rising CLK edge that passed no pump edge, the 10 us disable after a window of a few
 * bursts that follows READY, and the load falls back at tback. The run stops at the second burst
 * start after tback, which ends the last window, a whole no-load ripple period.
-.param tstep = 17u
+.param tstep = 20u
 .param toff1 = 19.025u
 .param ton1 = {toff1 + 2u}
 .param toff2 = {ton1 + 4.5u}

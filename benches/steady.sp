@@ -61,15 +61,16 @@ Cready ready 0 5f
 .option itl1=1000 gminsteps=1
 
 * WINDOW
-* The run stops at a burst start counted from settle on: with no load the third one, and the
-* window is the ripple period between the second and the third, and with a load the fourth, so
-* that the window holds three periods. With no load settle leaves out a burst that the first
-* decision starts, and the first period that the loop starts lifts VOUT 3 to 5 mV more than later
-* ones do. tstop only bounds a run that never gets there, which then fails in the measurement.
+* The run stops at a burst start counted from settle on. With no load it is the third, and the
+* window is the ripple period between the second and the third: settle leaves out a burst that
+* the first decision starts, and the first period that the loop starts lifts VOUT 3 to 5 mV more
+* than later ones do. With a load it is the eleventh, so that the window holds ten periods, over
+* which the mean output and the ripple agree with long operation within 1 mV. tstop only bounds
+* a run that never gets there, which then fails in the measurement.
 .param settle = {iload < 1e-6 ? 0.45u : 1u}
-.param starts = {iload < 1e-6 ? 3 : 4}
+.param starts = {iload < 1e-6 ? 3 : 11}
 .param stop_count = {starts - 0.5}
-.param tstop = {iload < 1e-6 ? 45u : 12u}
+.param tstop = {iload < 1e-6 ? 45u : 20u}
 Bclkp_copy clkp_copy 0 V = v(xdut.clkp)
 Xcounter clkp_copy count burst_counter vdd={vdd} settle={settle}
 Bstop_margin stop_margin 0 V = v(count) - stop_count

@@ -659,7 +659,7 @@ def main(argv=None):
                 print(f"fwd_after_step = {value:.6g}")
         else:
             windows, at_ready, on_skip, disabled = sequence(
-                table, vdd, 2e-6 if options.settle is None else options.settle)
+                table, vdd, 1e-6 if options.settle is None else options.settle)
             for load, value in windows:
                 print(f"window at {load * 1e6:.3g} uA")
                 print(f"vout_window = {value:.6g}")

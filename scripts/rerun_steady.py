@@ -28,7 +28,7 @@ RUN = re.compile(r"^(?P<corner>\w+?)_iload_(?P<load>[^_]+)(?:_sample_(?P<sample>
 LONG_CORNERS = ["tt", "ss_cold", "ff_hot"]
 LONG_LOADS = [0.0, 5e-6]
 LATER = 50e-6
-LONG_STOP = {0.0: 66e-6, 5e-6: 56e-6}  # a no-load ripple period is at most 12.5 us
+LONG_STOP = {0.0: 76e-6, 5e-6: 60e-6}  # the no-load window starts near 10 us, a period is at most 12.5 us
 AGREEMENT = {"vout_mean": 3e-3, "ripple_pp": 3.0}  # V, mV
 
 # TOLERANCE RUNS
@@ -144,14 +144,14 @@ def window(table, vdd, first, last):
 
 
 def early_and_late(table, vdd, load, later=LATER):
-    """The bench's window (one ripple period from settle with no load, three with a load) and
+    """The bench's window (one ripple period from settle with no load, ten with a load) and
     the same number of periods from the first burst start at least later after it."""
     time = column(table, "time")
     level = CLOCK_LEVEL_SHARE * vdd
     period = clock_period(time, column(table, "clk"), level)
     starts = [edge for edge in burst_starts(crossings(time, column(table, "clkp"), level), period)
               if edge >= steady_settle(load)][steady_skip(load):]
-    periods = 1 if load == 0 else 3
+    periods = 1 if load == 0 else 10
     if len(starts) < periods + 1:
         raise MeasureError("the run holds no whole window")
     late = [index for index, edge in enumerate(starts) if edge >= starts[0] + later]
