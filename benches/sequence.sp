@@ -28,18 +28,18 @@ Iload 0 load_sense PWL(0 0 {tstep} 0 {tstep + 10n} 5u {tback} 5u {tback + 10n} 0
 .option itl1=1000 gminsteps=1
 
 * SCHEDULE
-* The times hold at tt, where the run takes place, each with a margin of a few ripple periods
-* at 5 uA. EN rises at 0.5 us and READY about 3.2 us later. The no-load window takes the bursts
-* near 7.2 and 16.2 us, and the load steps to 5 uA at tstep. The 2 us disable starts 20 ns
-* after a rising CLK edge that passed no pump edge, the 10 us disable after a window of a few
-* bursts that follows READY, and the load falls back at tback. The run stops at the second burst
-* start after tback, which ends the last window, a whole no-load ripple period.
-.param tstep = 20u
-.param toff1 = 19.025u
+* The times hold at tt, where the run takes place, each with a margin of at least a ripple
+* period at 5 uA. EN rises at 0.5 us and READY about 1.5 us later. The no-load window takes the
+* bursts near 5.3 and 13.9 us, and the load steps to 5 uA at tstep. The 2 us disable starts 20 ns
+* after a rising CLK edge that passed no pump edge, and the 10 us disable and the fall of the
+* load each come once the window after READY holds a few bursts. The run stops at the second
+* burst start after tback, which ends the last window, a whole no-load ripple period.
+.param tstep = 14.5u
+.param toff1 = 16.025u
 .param ton1 = {toff1 + 2u}
-.param toff2 = {ton1 + 4.5u}
+.param toff2 = {ton1 + 3.5u}
 .param ton2 = {toff2 + 10u}
-.param tback = {ton2 + 6u}
+.param tback = {ton2 + 4.5u}
 .param tstop = {tback + 25u}
 Ven en_source 0 PWL(0 0 0.5u 0 0.501u {vdd} {toff1} {vdd} {toff1 + 1n} 0 {ton1} 0 {ton1 + 1n} {vdd}
 + {toff2} {vdd} {toff2 + 1n} 0 {ton2} 0 {ton2 + 1n} {vdd})
