@@ -235,3 +235,125 @@ bench at one corner, as given.
      - Accepted.
      - fwd_after_step of the supply-step bench at ss_cold (0.37 V in the sign-off run).
 
+
+Review of the signed-off macro and of the hard-macro plan
+---------------------------------------------------------
+
+The macro signed off at commit c3b6cd3 was read again from its netlists, benches and waveforms,
+and the plan for the hard macro was read for faults between its steps. In these rows a run named
+"sign-off" is the `signoff run signoff/agrafe_pump.toml` of the CI run of commit @CI@ with the
+four pump cells extracted, and the other runs name their commit. Cases R4.3 to R4.5, R4.11 and
+R4.12 concern blocks that are not drawn yet, and are covered when the divider, the pump core and
+the top level are drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4.1
+     - The clean-clone CI took 36 to 45 minutes before the rest of the macro was drawn, against
+       an aim of 30, and the 78 us sequence run took 617 s alone at the end of the rows.
+     - serious
+     - No-load steady runs stop at a burst start counted by an observer in the bench, loaded
+       runs hold ten ripple periods, the sequence run starts its output at 3.0 V and stops at its
+       last burst start, and every simulation of the macro solves with KLU. Each lever was run
+       beside the deck of commit c3b6cd3 at tt (README, "Sign-off time").
+     - The CI run of commit @CI@: @CITIME@, longest run @LONGEST@, sum of run seconds @SUM@.
+   * - R4.2
+     - A one-period window that opens at a fixed preset reads about half of a sample's offset,
+       and the 5 uA window drifted upward as the comparator's kick relaxed through the divider.
+     - serious
+     - FB starts 4 mV below the divider's ratio, where the kick leaves it once the comparator
+       clocks. The no-load window is the second ripple period that the loop starts after a
+       skipped decision, and a loaded window holds ten periods.
+     - `make long-runs` on commit @CI@ (README, "Long runs"): the first window against one 50 us
+       later at each corner, 0 and 5 uA, nominal and the samples of highest and lowest mean.
+   * - R4.3
+     - Once the divider and the core are drawn, divider_tap and stage1_boost_phase patch
+       schematics that no bench simulates, and the steady bench's probe of a divider resistor
+       current fails on the renumbered devices.
+     - serious
+     - Open until the divider and the core are drawn: each circuit fault will patch the layout
+       script and the schematic together, and the divider current will come from node voltages.
+     - Pending items divider_layout and pump_core_assembly.
+   * - R4.4
+     - A drawn core either loses the per-switch reversion probe or fills it with wiring charge.
+     - serious
+     - Open until the core is assembled: the leads stay ports of the stage cells.
+     - Pending item pump_core_assembly. R4.9 gives each lead's coupling today.
+   * - R4.5
+     - An extracted top level has no nodes for the parasitic bipolars.
+     - serious
+     - Open until the top level is drawn: agrafe_pump stays the simulated netlist with the
+       bipolars beside the drawn core.
+     - Pending item top_level_layout.
+   * - R4.6
+     - ngspice drops the temperature coefficients of res_xhigh_po, so the divider current at
+       ff_hot read 0.3955 uA where the kit's coefficients give about 0.44 uA.
+     - minor
+     - The divider bench scales the simulated current by the body coefficients of the kit's model
+       card (tc1 -1.47e-3/K, tc2 2.7e-6/K2 about 25 C) at the corner's temperature, and prints the
+       simulated current beside it.
+     - Row divider_current in the sign-off: @DIVFF@ uA at ff_hot.
+   * - R4.7
+     - The first pump edge after a disable lifts a flying node about 0.9 V over its well rail for
+       a few ns, and the PNPs send that charge into the substrate at every enable.
+     - minor
+     - The start-up bench prints fwd_enable_to_ready and substrate_charge_pc. Not mended: with
+       the rails precharged while disabled the floating nodes settled at the rail too, and the
+       first lift still stood 0.90 V over it (trial decks at tt, doc/failures.md).
+     - Start-up bench at every corner in the sign-off (@FWD@ V, @QSUB@ pC). Pending item
+       first_lift_bias.
+   * - R4.8
+     - With EN low and CLK running the macro drew 1.09 uA at tt, from the clock inputs of
+       pulse_skip held in reset.
+     - minor
+     - The kit's integrated clock gate behind the CLK input buffer stops the clock of every flop
+       and latch while EN is low. Its latch follows EN only while CLK is low, so every gated pulse
+       is a whole high time of CLK.
+     - The disabled bench at tt and ff_hot (README, "Supply current while disabled"); the
+       sequence bench prints disabled_current for both disables; the logic bench's enable_phase
+       case on the RTL and the netlist.
+   * - R4.9
+     - Reversion rose from 0.82% to 1.45% at tt when the cells were drawn, half of it untraced.
+     - minor
+     - Traced switch by switch: pump_stage alone gives the whole rise, all of it displacement
+       current through drawn couplings of each lead to its boosted gate wire (0.64 and 0.59 fF)
+       and to its flying node (0.31 and 0.45 fF, 0.28 fF of it inside the switch). With those
+       couplings taken out of the netlist the shares equal the schematic's. The gate wires now
+       leave the cell outside their leads with a well wire between them (0.14 and 0.18 fF).
+     - Row reverse_charge in the sign-off (@REV@% at tt); the analog sign-off of pump_stage.
+   * - R4.10
+     - A preset at the nominal trip still halves the offset of a sample that trips above it.
+     - serious
+     - A burst that the first decision starts is left out (the window counts burst starts from
+       0.45 us on), and the window opens at a burst that follows a skipped decision.
+     - `make long-runs` with the samples of highest and lowest no-load mean at every corner.
+   * - R4.11
+     - Leads joined inside a stage cell short its ports.
+     - serious
+     - The leads stay separate ports of pump_stage, to be joined in the core's wiring.
+     - The reversion bench prints a share for every lead (share_s1ina to share_s2outb).
+   * - R4.12
+     - The assembled core and the whole macro cannot pass LVS against the simulated netlists.
+     - serious
+     - Open until the core and the top level are drawn: the bipolars will move to a subcircuit
+       of their own beside the drawn core.
+     - Pending items pump_core_assembly and top_level_layout.
+   * - R4.13
+     - The bench timing table could not see the command benches.
+     - serious
+     - scripts/bench_times.py times every run folder from its first input to its last log and
+       prints the sum of all runs; the model bench prints the time of each of its decks.
+     - The CI run of commit @CI@ lists model with three runs, flow and logic with one each.
+   * - R4.14
+     - A split sequence run would leave the locked main-function row judging one part.
+     - serious
+     - The sequence stays one deck: enable, the load step up and back, the 2 us disable that
+       starts on a skipped cycle, the 10 us disable and both re-enables, in 45 us.
+     - Row function_typical in the sign-off, five windows; the sequence run took @SEQ@ s.

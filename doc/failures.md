@@ -185,3 +185,23 @@ With the clock gate in place, the enable_phase case on the synthesised netlist c
 ## Gate wires beside the switch leads read as reverse charge
 
 With the four pump cells extracted, the reverse share at tt rose from 0.82% to 1.45% (signoff sim reversion, commit c3b6cd3). With pump_stage alone extracted it was 1.41%, and gate_boost, pgate_boost or well_boost alone left every lead within 0.03 points of the schematic. The rise was displacement current through the drawn capacitance between each switch lead and a net that moves beside it, which the probe on the lead counts whenever it flows backwards. Each boosted gate wire ran in metal2 0.65 um beside its lead for 10 um (0.64 fF from GA to INA, 0.59 fF from HA to OUTA), and the flying node coupled 0.31 fF to INA and 0.45 fF to OUTA, 0.28 fF of each between the source and drain contacts of the kit's device. With those couplings taken out of the extracted netlist every share fell back to the schematic's, so no switch conducted for longer. The gate wires now leave the column outside their leads with a PW or NW wire between them, and the output switch's source strap sits further from its drain, which brought the gate couplings to 0.14 and 0.18 fF, the flying node's to OUTA to 0.41 fF, and the reverse share at tt to 1.27% (commit 0893d75). What remains above the schematic, about 0.3 points on the input switches and 0.45 on the output switches, is mostly the coupling of the flying node inside the switch itself.
+
+## Substrate current read with the wrong sign
+
+ngspice gives a bipolar's collector current as the current into the collector, so a PNP that injects into the substrate reads negative. The steady bench summed the PNP collector currents as they came, so substrate_current and substrate_pct gave the negative of the injection from the first bench that carried the bipolars. The "within 0.05%" of the sign-offs of commits 30aa018 and c2cc3c9, and the "-6%" of the no-load runs without rail presets noted above, are therefore injection of at most 0.05% and up to 6% of the delivered current, not the reverse. The start-up bench's charge figure showed it (0.91 V of forward bias gave -0.42 mA), and both benches now negate the sum, with a test that holds a known injection.
+
+## Tap preset lost the operating point with the sparse solver
+
+With FB preset at the tap as well as the core nodes, the steady bench's operating point failed dynamic gmin, true gmin and source stepping at tt (a singular matrix at a divider node during source stepping), and ngspice fell back to a transient operating point that dropped every preset. The same deck with KLU converged by dynamic gmin stepping. The sign-off now solves every simulation of the macro with KLU, and `make op-check` held the presets in all 69 steady runs and the supply-step run (runs cut to 0.1 us).
+
+## First window after the presets read low and wide
+
+A long run at each corner from the presets of commit c3b6cd3 (VOUT at 4.0 V, FB on the divider's ratio) showed the mean output of the first ripple period 1.4 to 4 mV below that of a period 50 us later, and its ripple 3 mV wider. Two causes add. Once the comparator clocks, its kick lifts the mean of FB by 3 to 5 mV, and the string bleeds that away with a time constant of about 6 us, so the trip point starts low. And the first burst from the preset core lifts VOUT 2 to 5 mV more than later bursts. FB now starts 4 mV below the ratio, and the no-load window is the second period that the loop starts, which then agreed with long operation within 1 mV of mean and ripple at tt.
+
+## Three-period windows scattered the efficiency
+
+With loaded windows of three ripple periods, the efficiency at tt and 5 uA read between 49.1 and 55.1% along one 56 us run. A window's ends sit at burst starts, where VOUT varies by up to one clock period's droop (13 mV at 5 uA), so the output charge over a short window varies by a pump cycle's worth. Ten periods read between 52.6 and 54.4%, and their mean output and ripple agreed with the rest of the run within 1 mV, so loaded windows now hold ten periods.
+
+## An expression in braces lost its sign
+
+`V = v(count) - {starts - 0.5}` in a B-source evaluated to v(count) - 2.5 with starts at 2, so the first burst counter stopped its run one burst late. The constant is now a parameter of its own, used by name.
