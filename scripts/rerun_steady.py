@@ -28,7 +28,7 @@ RUN = re.compile(r"^(?P<corner>\w+?)_iload_(?P<load>[^_]+)(?:_sample_(?P<sample>
 LONG_CORNERS = ["tt", "ss_cold", "ff_hot"]
 LONG_LOADS = [0.0, 5e-6]
 LATER = 50e-6
-LONG_STOP = {0.0: 76e-6, 5e-6: 60e-6}  # the no-load window starts near 10 us, a period is at most 12.5 us
+LONG_STOP = {0.0: 90e-6, 5e-6: 66e-6}  # the no-load window starts up to 22 us in, a period is at most 12.5 us
 AGREEMENT = {"vout_mean": 3e-3, "ripple_pp": 3.0}  # V, mV
 
 # TOLERANCE RUNS
@@ -122,6 +122,8 @@ def simulate(folder, spiceinit):
 
 
 def run_all(jobs, spiceinit, workers):
+    if os.environ.get("RERUN_TABLES_ONLY"):
+        return
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
         for future in [pool.submit(simulate, folder, spiceinit) for folder in jobs]:
             future.result()
@@ -180,7 +182,12 @@ def long_runs(signoff, out, workers):
     print("|---|---:|---|---:|---:|---:|---:|---:|---:|---|")
     missed = 0
     for corner, load, label, sample, folder, vdd in rows:
-        first, late, begin = early_and_late(read_table(os.path.join(folder, "steady.dat")), vdd, load)
+        try:
+            first, late, begin = early_and_late(read_table(os.path.join(folder, "steady.dat")), vdd, load)
+        except MeasureError as error:
+            missed += 1
+            print(f"| {corner} | {load * 1e6:.3g} | {label} | {sample} | {error} | | | | | no |")
+            continue
         agree = all(abs(first[name] - late[name]) <= AGREEMENT[name] for name in AGREEMENT)
         missed += not agree
         print(f"| {corner} | {load * 1e6:.3g} | {label} | {sample} | {first['vout_mean']:.4f} "

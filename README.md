@@ -36,40 +36,73 @@ EN must be held low while VDD ramps and until VREF is valid. The macro has no po
 
 ## Results
 
-Every figure in this table comes from the CI run of commit c2cc3c9 on 2026-12-24 (`signoff run signoff/agrafe_pump.toml` on a clean clone). pump_stage, gate_boost, pgate_boost and well_boost are simulated from their extracted layouts (capacitance only), the clock driver, comparator, divider and logic from their SPICE netlists with estimated wire loads, and the kit's vertical PNP and NPN sit at every drain of the pump. The netlist column is signoff's own label, which reads schematic while any block of the run stays schematic; the four pump cells are extracted in every row. A range is the least and greatest over the nominal run and the mismatch samples, and the model rows come from the model bench of the same run.
+Every figure in this table comes from the CI run of commit d75981a on 2026-12-24 (`signoff run signoff/agrafe_pump.toml` on a clean clone, SIGNOFF PASS). pump_stage, gate_boost, pgate_boost and well_boost are simulated from their extracted layouts (capacitance only), the clock driver, comparator, divider and logic from their SPICE netlists with estimated wire loads, and the kit's vertical PNP and NPN sit at every drain of the pump. The netlist column is signoff's own label, which reads schematic while any block of the run stays schematic; the four pump cells are extracted in every row. A mean-output range is the 3-sigma span about the mean of the nominal run and the ten mismatch samples, other ranges are the least and greatest value, and the model rows come from the model bench of the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Margin | Netlist |
 |---|---|---|---|---|---|---|
-| Mean output voltage, 0 to 5 uA, with mismatch | 3.8 to 4.2 V | 3.921 to 4.092 | 3.895 to 4.09 | 3.952 to 4.1 | 0.0955 V | schematic |
-| Output ripple peak to peak, 0 to 5 uA | <= 150 mV | 70.8 to 75.21 | 42.41 to 51.51 | 105.2 to 109.8 | 40.2 mV | schematic |
-| Power conversion efficiency at 5 uA | >= 35 % | 54.68 | 57.49 | 46.22 | 11.2 % | schematic |
-| Supply current with no load, regulating | <= 6 uA | 3.375 |  |  | 2.63 uA | schematic |
-| Enable to the first skipped clock cycle at 5 uA | <= 12 us | 3.605 | 5.506 | 2.605 | 6.49 us | schematic |
-| Reverse charge through the main switches, share of forward charge per cycle, pumping every cycle at 5 uA | <= 2 % | 1.448 |  |  | 0.552 % | schematic |
-| Output divider current at 4.2 V | <= 0.5 uA | 0.3362 | 0.2924 | 0.3955 | 0.104 uA | schematic |
-| Whole circuit from enable regulates at 5 uA, every corner | 3.8 to 4.2 V | 4.003 | 3.985 | 4.024 | 0.176 V | schematic |
-| Whole circuit through enable, load steps, disable and re-enable, mean output in each steady window | 3.8 to 4.2 V | 4 to 4.02 |  |  | 0.18 V | schematic |
-| Behavioural model against the transistors, mean output at 5 uA | <= 3 % | 0.2082 | 0.09918 | 0.2297 | 2.77 % | schematic |
-| Failures of the self-checking logic bench around the model | <= 0  | 0 |  |  | 0  | configured |
-| Unknown outputs after reset in Icarus | <= 0  | 0 |  |  | 0  | configured |
-| Worst setup slack of the routed logic at the slow and fast corners, 5% derate | >= 0 ns | 27.92 |  |  | 27.9 ns | configured |
-| Worst hold slack of the routed logic at the slow and fast corners, 5% derate | >= 0 ns | 0.18 |  |  | 0.18 ns | configured |
-| Routing violations of the logic | <= 0  | 0 |  |  | 0  | configured |
-| Power conversion efficiency at 5 uA, typical (stretch) | >= 50 % | 54.68 |  |  | 4.68 % | schematic |
-| Mean output in each steady window of a supply step up by 0.36 V and back, at 5 uA | 3.8 to 4.2 V |  | 3.982 to 4 |  | 0.182 V | schematic |
-| Output when READY rises after enable and after each re-enable | >= 3.8 V | 4.013 to 4.052 |  |  | 0.213 V | schematic |
-| Level of a phase that must have finished falling when the next edge starts | <= 10 % | 2.233 | 0.3099 | 2.579 | 7.42 % | schematic |
-| Level of a phase that must have finished rising when the next edge starts | >= 90 % | 95.05 | 99.62 | 99.68 | 5.05 % | schematic |
-| CLKP rising to the last edge of the sequence | <= 14 ns | 5.955 | 7.563 | 3.731 | 6.44 ns | schematic |
-| CLKP falling to the last edge of the sequence | <= 14 ns | 6.07 | 7.654 | 3.772 | 6.35 ns | schematic |
+| Mean output voltage, 0 to 5 uA, with mismatch | 3.8 to 4.2 V | 3.923 to 4.113 | 3.898 to 4.103 | 3.953 to 4.111 | 0.0875 V | schematic |
+| Output ripple peak to peak, 0 to 5 uA | <= 150 mV | 67.77 to 71.71 | 35.33 to 47.38 | 104.7 to 109.3 | 40.7 mV | schematic |
+| Power conversion efficiency at 5 uA | >= 35 % | 53.47 | 56.1 | 45.59 | 10.6 % | schematic |
+| Supply current with no load, regulating | <= 6 uA | 3.559 | | | 2.44 uA | schematic |
+| Enable to the first skipped clock cycle at 5 uA | <= 12 us | 3.605 | 5.506 | 2.705 | 6.49 us | schematic |
+| Reverse charge through the main switches, share of forward charge per cycle, pumping every cycle at 5 uA | <= 2 % | 1.27 | | | 0.73 % | schematic |
+| Output divider current at 4.2 V | <= 0.5 uA | 0.3372 | 0.2641 | 0.4396 | 0.0604 uA | schematic |
+| Whole circuit from enable regulates at 5 uA, every corner | 3.8 to 4.2 V | 4.002 | 3.984 | 4.026 | 0.174 V | schematic |
+| Whole circuit through enable, load steps, disable and re-enable, mean output in each steady window | 3.8 to 4.2 V | 3.999 to 4.017 | | | 0.183 V | schematic |
+| Behavioural model against the transistors, mean output at 5 uA | <= 3 % | 0.324 | 0.1921 | 0.3321 | 2.67 % | schematic |
+| Failures of the self-checking logic bench around the model | <= 0 | 0 | | | 0 | configured |
+| Unknown outputs after reset in Icarus | <= 0 | 0 | | | 0 | configured |
+| Worst setup slack of the routed logic at the slow and fast corners, 5% derate | >= 0 ns | 28.34 | | | 28.3 ns | configured |
+| Worst hold slack of the routed logic at the slow and fast corners, 5% derate | >= 0 ns | 0.17 | | | 0.17 ns | configured |
+| Routing violations of the logic | <= 0 | 0 | | | 0 | configured |
+| Power conversion efficiency at 5 uA, typical (stretch) | >= 50 % | 53.47 | | | 3.47 % | schematic |
+| Mean output in each steady window of a supply step up by 0.36 V and back, at 5 uA | 3.8 to 4.2 V | | 3.981 to 4.021 | | 0.179 V | schematic |
+| Output when READY rises after enable and after each re-enable | >= 3.8 V | 4.007 to 4.034 | | | 0.207 V | schematic |
+| Level of a phase that must have finished falling when the next edge starts | <= 10 % | 0.3751 | 0.3274 | 2.578 | 7.42 % | schematic |
+| Level of a phase that must have finished rising when the next edge starts | >= 90 % | 99.65 | 99.6 | 99.67 | 9.6 % | schematic |
+| CLKP rising to the last edge of the sequence | <= 14 ns | 4.721 | 7.571 | 3.736 | 6.43 ns | schematic |
+| CLKP falling to the last edge of the sequence | <= 14 ns | 4.787 | 7.662 | 3.778 | 6.34 ns | schematic |
 | Comparator trip point against VREF through the divider, kickback and clocking included | -10 to 10 mV | -2.139 | -2.46 | -2.141 | 7.54 mV | schematic |
-| Pump edges after enable with VREF at 0 V, 5 uA | <= 0  | 0 | 0 | 0 | 0  | schematic |
-| READY rises after enable with VREF at 0 V, 5 uA | <= 0  | 0 | 0 | 0 | 0  | schematic |
-| Behavioural model with parameters from the block benches, mean output at 5 uA | 3.8 to 4.2 V | 3.993 | 3.978 | 4.009 | 0.178 V | schematic |
+| Pump edges after enable with VREF at 0 V, 5 uA | <= 0 | 0 | 0 | 0 | 0 | schematic |
+| READY rises after enable with VREF at 0 V, 5 uA | <= 0 | 0 | 0 | 0 | 0 | schematic |
+| Behavioural model with parameters from the block benches, mean output at 5 uA | 3.8 to 4.2 V | 3.989 | 3.978 | 4.009 | 0.178 V | schematic |
 
-The steady runs start with every node of the pump core where a burst leaves it, keep ngspice's default minimum conductance, and take their window from the first burst; the sign-off of commit 30aa018 had taken them with gmin at 1e-10 S, which raised the mean output at ss_cold and 5 uA by 32 mV and cut its efficiency by 2.6 points (doc/failures.md). Each regulating steady run also prints decision_overlap_mv, the highest FB - VREF at which the comparator passed a pump cycle less the lowest at which it skipped one; in that run it was at most 4.0 mV (ff_hot, 5 uA, mismatch sample 7), so no decision was made the wrong way by more than that.
+The steady runs start with every node of the pump core where a burst leaves it, VOUT at 4.0 V and FB 4 mV below the divider's ratio, where the comparator's kick leaves it once the comparator clocks. An observer in the bench counts the burst starts and stops the run at the last one that the window needs. With no load the window is one ripple period, the second that the loop starts after a skipped decision, so that a burst started by the first decision is left out and a sample that trips above the preset is read in full (review cases R4.2 and R4.10). With a load it holds ten ripple periods from 1 us on. Each regulating steady run also prints decision_overlap_mv, the highest FB - VREF at which the comparator passed a pump cycle less the lowest at which it skipped one; in that run it was at most 6.3 mV (ff_hot, 5 uA, mismatch sample 2). Compared with the sign-off of commit c2cc3c9, the upper end of the mean output rose by up to 20 mV, since the samples that trip high are now read in full, and the efficiency at tt fell from 54.7 to 53.5% over the shorter window.
 
-The rows, the analog sign-offs of the drawn cells and the planted faults are in that run's log. doc/datasheet.md gives the same table with margins. The figures further down this README that name an earlier commit were simulated on the schematic, before the cells were drawn.
+The clock-driver figures at tt moved when the sign-off took the KLU solver: CLKP rising to the last edge read 5.96 ns with ngspice's sparse solver and 4.72 ns with KLU, and the sparse figure moved to 5.40 ns at reltol 1e-4 while KLU's stayed at 4.72 ns, so the sparse solution at tt was the inexact one (doc/failures.md).
+
+The rows, the analog sign-offs of the drawn cells and the planted faults are in that run's log. doc/datasheet.md gives the same table. The figures further down this README that name an earlier commit were simulated on the schematic, before the cells were drawn.
+
+### Sign-off time
+
+In the CI run of commit d75981a on 8 cores the whole `.ci/run` took 1464 s (24.4 minutes), of which the whole-macro sign-off took 1390 s with its three planted faults. `scripts/bench_times.py` times every run folder from its first input to its last log, command benches included, and the model bench prints the time of each of its decks (at tt: steady 67 s, trip 16 s, quiescent 15 s, pump core 16 s).
+
+| Bench | Runs | Total s | Longest s |
+|---|---:|---:|---:|
+| steady | 69 | 6426 | 187 |
+| startup | 3 | 405 | 151 |
+| model | 3 | 328 | 116 |
+| sequence | 1 | 277 | 277 |
+| supply_step | 1 | 239 | 239 |
+| comparator | 3 | 219 | 75 |
+| no_reference | 3 | 87 | 32 |
+| flow | 1 | 57 | 57 |
+| clock_gen | 3 | 49 | 17 |
+| reversion | 1 | 20 | 20 |
+| divider | 3 | 4 | 1 |
+| logic | 1 | 1 | 1 |
+| all runs | 92 | 8111 | 277 |
+
+Each lever was run beside the deck of commit c3b6cd3, one bench at one corner on this machine (CPU seconds of one ngspice run):
+
+| Lever | Run | Before | After | Figures |
+|---|---|---:|---:|---|
+| KLU solver (`[spice] options`) | steady, tt, no load, deck of c3b6cd3 | 277 s | 238 s | VOUT -0.3 mV, ripple +0.1 mV |
+| no-load run stopped at its third burst start, window the second period | steady, tt, no load | 266 s (32 us) | 122 s (about 19 us) | see "Long runs" |
+| loaded run stopped at its eleventh burst start, ten periods from 1 us | steady, tt, 5 uA | about 100 s (10 us) | 56 s (6.5 us) | see "Long runs" |
+| sequence from 3.0 V, windows of whole ripple periods, stopped at its last burst start, seven vectors saved | sequence, tt | 615 s (78 us) | 277 s (45 us) | five windows 3.999 to 4.017 V against 4.000 to 4.020 V |
+
+The after column of the steady rows and the sequence is the wall time of the run in the CI run of commit d75981a, with eight runs at once. A loaded window of three periods was tried first and scattered the efficiency by 6 points (doc/failures.md).
 
 ### Supply current by block
 

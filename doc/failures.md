@@ -205,3 +205,11 @@ With loaded windows of three ripple periods, the efficiency at tt and 5 uA read 
 ## An expression in braces lost its sign
 
 `V = v(count) - {starts - 0.5}` in a B-source evaluated to v(count) - 2.5 with starts at 2, so the first burst counter stopped its run one burst late. The constant is now a parameter of its own, used by name.
+
+## Sparse solver read the clock driver wrong at tt
+
+With ngspice's default sparse solver the clock_gen bench at tt gave 5.96 ns from CLKP rising to the last edge and a previous phase at 95.05% of VDD, out of line with ss_cold and ff_hot. At reltol 1e-4 the same solver gave 5.40 ns and 97.4%, while KLU gave 4.72 ns and 99.65% at both tolerances. The sparse solution at tt was the inexact one, and the sign-off now solves with KLU.
+
+## Default tolerance flips comparator decisions
+
+`make comparator-tolerance` reran the four steady runs of the CI run of commit d75981a whose decisions crossed furthest, at reltol 1e-3 and 1e-4. At 1e-3 decisions crossed by 1.5 to 6.3 mV, at 1e-4 none did, and a wrongly passed pump cycle lifts the output a whole pump step: in mismatch sample 2 at ff_hot and 5 uA the ripple read 127 mV against 105 mV and the supply current 24.9 against 21.6 uA, and in sample 3 at tt the ripple read 79.5 against 67.0 mV and the mean 7 mV higher. The ripple and supply current read high at the default tolerance, which is the safe side of their rows, and the mean output moves both ways by a few millivolts. The item stays open in signoff/pending, since reltol 1e-4 in every run would take about 1.7 times as long.
