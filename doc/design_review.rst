@@ -241,7 +241,7 @@ Review of the signed-off macro and of the hard-macro plan
 
 The macro signed off at commit c3b6cd3 was read again from its netlists, benches and waveforms,
 and the plan for the hard macro was read for faults between its steps. In these rows a run named
-"sign-off" is the `signoff run signoff/agrafe_pump.toml` of the CI run of commit @CI@ with the
+"sign-off" is the `signoff run signoff/agrafe_pump.toml` of the CI run of commit d75981a with the
 four pump cells extracted, and the other runs name their commit. Cases R4.3 to R4.5, R4.11 and
 R4.12 concern blocks that are not drawn yet, and are covered when the divider, the pump core and
 the top level are drawn.
@@ -263,7 +263,7 @@ the top level are drawn.
        runs hold ten ripple periods, the sequence run starts its output at 3.0 V and stops at its
        last burst start, and every simulation of the macro solves with KLU. Each lever was run
        beside the deck of commit c3b6cd3 at tt (README, "Sign-off time").
-     - The CI run of commit @CI@: @CITIME@, longest run @LONGEST@, sum of run seconds @SUM@.
+     - The CI run of commit d75981a: whole run 1464 s (24.4 minutes) on 8 cores, longest run 277 s (sequence), sum of run seconds 8111 s.
    * - R4.2
      - A one-period window that opens at a fixed preset reads about half of a sample's offset,
        and the 5 uA window drifted upward as the comparator's kick relaxed through the divider.
@@ -271,7 +271,7 @@ the top level are drawn.
      - FB starts 4 mV below the divider's ratio, where the kick leaves it once the comparator
        clocks. The no-load window is the second ripple period that the loop starts after a
        skipped decision, and a loaded window holds ten periods.
-     - `make long-runs` on commit @CI@ (README, "Long runs"): the first window against one 50 us
+     - `make long-runs` on commit d75981a (README, "Long runs"): the first window against one 50 us
        later at each corner, 0 and 5 uA, nominal and the samples of highest and lowest mean.
    * - R4.3
      - Once the divider and the core are drawn, divider_tap and stage1_boost_phase patch
@@ -299,7 +299,7 @@ the top level are drawn.
      - The divider bench scales the simulated current by the body coefficients of the kit's model
        card (tc1 -1.47e-3/K, tc2 2.7e-6/K2 about 25 C) at the corner's temperature, and prints the
        simulated current beside it.
-     - Row divider_current in the sign-off: @DIVFF@ uA at ff_hot.
+     - Row divider_current in the sign-off: 0.440 uA at ff_hot.
    * - R4.7
      - The first pump edge after a disable lifts a flying node about 0.9 V over its well rail for
        a few ns, and the PNPs send that charge into the substrate at every enable.
@@ -307,8 +307,8 @@ the top level are drawn.
      - The start-up bench prints fwd_enable_to_ready and substrate_charge_pc. Not mended: with
        the rails precharged while disabled the floating nodes settled at the rail too, and the
        first lift still stood 0.90 V over it (trial decks at tt, doc/failures.md).
-     - Start-up bench at every corner in the sign-off (@FWD@ V, @QSUB@ pC). Pending item
-       first_lift_bias.
+     - Start-up bench in the sign-off, at tt, ss_cold and ff_hot: 0.92, 0.97 and 0.78 V, and
+       0.51, 0.54 and 0.46 pC. Pending item first_lift_bias.
    * - R4.8
      - With EN low and CLK running the macro drew 1.09 uA at tt, from the clock inputs of
        pulse_skip held in reset.
@@ -327,7 +327,7 @@ the top level are drawn.
        and to its flying node (0.31 and 0.45 fF, 0.28 fF of it inside the switch). With those
        couplings taken out of the netlist the shares equal the schematic's. The gate wires now
        leave the cell outside their leads with a well wire between them (0.14 and 0.18 fF).
-     - Row reverse_charge in the sign-off (@REV@% at tt); the analog sign-off of pump_stage.
+     - Row reverse_charge in the sign-off (1.27% at tt); the analog sign-off of pump_stage.
    * - R4.10
      - A preset at the nominal trip still halves the offset of a sample that trips above it.
      - serious
@@ -350,10 +350,10 @@ the top level are drawn.
      - serious
      - scripts/bench_times.py times every run folder from its first input to its last log and
        prints the sum of all runs; the model bench prints the time of each of its decks.
-     - The CI run of commit @CI@ lists model with three runs, flow and logic with one each.
+     - The CI run of commit d75981a lists model with three runs, flow and logic with one each.
    * - R4.14
      - A split sequence run would leave the locked main-function row judging one part.
      - serious
      - The sequence stays one deck: enable, the load step up and back, the 2 us disable that
        starts on a skipped cycle, the 10 us disable and both re-enables, in 45 us.
-     - Row function_typical in the sign-off, five windows; the sequence run took @SEQ@ s.
+     - Row function_typical in the sign-off, five windows; the sequence run took 277 s.

@@ -104,6 +104,19 @@ Each lever was run beside the deck of commit c3b6cd3, one bench at one corner on
 
 The after column of the steady rows and the sequence is the wall time of the run in the CI run of commit d75981a, with eight runs at once. A loaded window of three periods was tried first and scattered the efficiency by 6 points (doc/failures.md).
 
+### Comparator tolerance
+
+The whole-macro benches integrate at ngspice's default reltol of 1e-3. `make comparator-tolerance` reran the four steady runs of the CI run of commit d75981a whose decisions crossed furthest, at 1e-3 and at 1e-4:
+
+| Corner | Load (uA) | Sample | Decision overlap (mV) | Mean (V) | Ripple (mV) | Supply (uA) |
+|---|---:|---:|---|---|---|---|
+| ff_hot | 2.5 | nominal | 1.48, -0.11 | 4.0264, 4.0292 | 109.3, 103.8 | 15.05, 13.21 |
+| tt | 5 | 6 | 3.44, -0.57 | 4.0396, 4.0344 | 76.5, 65.2 | 20.40, 21.03 |
+| tt | 5 | 3 | 3.49, -0.56 | 3.9951, 3.9879 | 79.5, 67.0 | 20.93, 20.91 |
+| ff_hot | 5 | 2 | 6.35, -0.68 | 3.9931, 3.9966 | 127.1, 104.6 | 24.91, 21.64 |
+
+At 1e-4 no decision crosses, and at 1e-3 a wrongly passed cycle adds a whole pump step, so the figures do not agree within their noise. The ripple and supply current read high at the default tolerance, the safe side of their rows, and the mean moves by up to 7 mV either way. comparator_tolerance therefore stays open in signoff/pending, since 1e-4 in every run would take about 1.7 times as long.
+
 ### Supply current by block
 
 No-load supply current of each block over whole ripple periods, from `make idle-share` on commit 0cfb1cf (schematic with the parasitic bipolars). The blocks add up to the whole macro's supply current in the same run. The clock driver drew 5.96 uA at ff_hot before its resting PMOS were made hvt and its detector PMOS longer (review case R3.2).
@@ -202,16 +215,18 @@ The pump stage and its three auxiliary doublers are drawn by one Magic Tcl scrip
 
 Each drawn cell has a configuration of kind analog (signoff/CELL.toml) with DRC in the kit's KLayout deck and Magic's full rules, LVS against its schematic, capacitance extraction, and one row of its own from a short bench of the cell between its real neighbours at tt, ss_cold and ff_hot. The models configuration carries each cell's layout key, so every bench of the whole macro simulates the extracted netlists, mismatch runs included. The deep n-well to substrate diodes and the parasitic bipolars are not extracted devices and stay in pump_core, at the cells' ports.
 
-The figures in this table come from the four analog sign-offs (`signoff run signoff/CELL.toml`) of the CI run of commit c2cc3c9, where LVS of signoff/well_boost.toml also caught the planted layout fault.
+The figures in this table come from the four analog sign-offs (`signoff run signoff/CELL.toml`) of the CI run of commit d75981a, where LVS of signoff/well_boost.toml also caught the planted layout fault. The extracted wiring of pump_stage is that of its layout script after the gate wires were moved (268 fF, from a Magic extraction of commit 0893d75).
 
 | Cell | Area (um2) | Extracted wiring (fF) | Own row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| pump_stage | 2551 | 265 | output resistance of stage 1 at 10 MHz, at most 60 kOhm | 22.5 kOhm | 27.2 kOhm | 19.7 kOhm |
+| pump_stage | 2551 | 268 | output resistance of stage 1 at 10 MHz, at most 60 kOhm | 22.5 kOhm | 27.2 kOhm | 19.7 kOhm |
 | gate_boost | 189 | 29 | boosted NMOS gate above VIN, at least 1.15 V | 1.48 V | 1.29 V | 1.66 V |
 | pgate_boost | 209 | 23 | PMOS gate below the stage output, at least 1.4 V | 1.64 V | 1.46 V | 1.82 V |
 | well_boost | 518 | 52 | well rail minus the highest PMOS drain in its well, at least -0.3 V | -0.132 V | -0.137 V | -0.127 V |
 
 The planted layout fault (tests/faults/layout_contact.patch) drops the via2 that joins the top plate of one well_boost capacitor to the rest of WA, and LVS of signoff/well_boost.toml must report it.
+
+The boosted gate wires GA, GB, HA and HB leave pump_stage outside their switch leads, with a PW or NW wire between gate wire and lead. Beside the lead they had coupled 0.64 fF (GA to INA) and 0.59 fF (HA to OUTA), which the reversion bench's lead probes read as reverse charge, and the reverse share at tt fell from 1.45 to 1.27% when they were moved. What is left above the schematic's 0.82% is displacement current through the flying node's coupling to its leads (0.31 and 0.41 fF), 0.28 fF of it inside the switch device, so that no wiring change removes it (review case R4.9).
 
 ![pump_stage](doc/layout_pump_stage.png)
 
@@ -253,22 +268,29 @@ The model's comparator clears its latch on CLEAR and holds no StrongARM decision
 
 On a copy with the planted fault inverted_decision applied and `make` run, the same command gave 11,813 failures. With the inverted decision the RTL never pumps with VREF present and pumps on every cycle without it, and on the synthesised netlist READY rose with the output at 0.13 V.
 
+The figures above predate the clock gate of pulse_skip. In the CI run of commit d75981a, with the gate, the logic bench gave no failure and no unknown output on the RTL and the synthesised netlist, and the planted fault inverted_decision was caught. On a patched copy of commit 5a69434, `make logic` gave 11,763 failures.
+
 ## Use
 
-The main bench, the whole macro in steady state at 5 uA at the typical corner:
+The main bench, the whole macro enabled from its DC state with 5 uA at the typical corner, which prints the start-up time and the settled output and judges the two rows that read them:
 
-    make && signoff sim signoff/agrafe_pump.toml steady --corner tt --at iload=5e-6 --samples 0
+    make && signoff sim signoff/agrafe_pump.toml startup --corner tt --at iload=5e-6
+
+`signoff sim` judges every row that a bench feeds at the load given. The steady bench at 5 uA therefore also prints a line for the no-load supply current row, which means nothing at 5 uA, and at no load it reports the efficiency rows as not measured.
 
 The tests:
 
     make test
 
-Runs outside CI, whose results are recorded below:
+Runs outside CI, whose results are recorded in this README:
 
-    make reversion-corners   # the reversion bench at tt, ff_hot and ff, -40 C, 1.98 V
-    make crossings           # each block's shortest bench at the crossings of the ranges
-    make idle-share          # each block's share of the no-load supply current at tt and ff_hot
-    make model               # the model bench at tt, ss_cold and ff_hot, in build/model
+    make reversion-corners     # the reversion bench at tt, ff_hot and ff, -40 C, 1.98 V
+    make crossings             # each block's shortest bench at the crossings of the ranges
+    make idle-share            # each block's share of the no-load supply current at tt and ff_hot
+    make model                 # the model bench at tt, ss_cold and ff_hot, in build/model
+    make op-check              # the operating point of every steady and supply-step run, cut to 0.1 us
+    make long-runs             # after a sign-off: long steady runs against the first window
+    make comparator-tolerance  # after a sign-off: the furthest-crossing steady runs at reltol 1e-4
 
 The pictures doc/layout_<cell>.png are generated from the drawn cells' GDS by `make layout-png`.
 
@@ -276,7 +298,7 @@ The logic bench and the reset test on their own, in build/logic:
 
     make logic
 
-The project needs `signoff`, the sign-off tool installed on this kind of machine, besides ngspice, Yosys, Icarus Verilog and the sky130A PDK under `$PDK_ROOT`. `signoff run signoff/agrafe_pump.toml` runs every bench at the typical, slow-cold and fast-hot corners, with mismatch where the specification asks for it, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. `.ci/run` builds everything, runs the tests and the sign-off, and prints the time of each bench. In the CI run of commit c2cc3c9 on 8 cores the whole-macro sign-off took 2127 s and the whole run 37 minutes.
+The project needs `signoff`, the sign-off tool installed on this kind of machine, besides ngspice, Yosys, Icarus Verilog and the sky130A PDK under `$PDK_ROOT`. `signoff run signoff/agrafe_pump.toml` runs every bench at the typical, slow-cold and fast-hot corners, with mismatch where the specification asks for it, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints with the project's own open items. `.ci/run` builds everything, runs the tests and the sign-off, prints the runs, total and longest seconds of each bench and the sum of all runs, and the time of the whole run (1464 s in the CI run of commit d75981a on 8 cores).
 
 ## Layout of the repository
 

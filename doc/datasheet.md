@@ -43,55 +43,56 @@ agrafe-pump is a regulated 4.0 V charge pump hard macro on SKY130 for microamp b
 
 - EN must be held low while VDD ramps and until VREF is valid. The macro has no power-on reset, and its flops and latches are unknown until EN is low.
 - With VREF missing after EN, the comparator never resolves and its latch stays cleared, so no pump cycle passes and READY stays low.
+- READY rises at the first clock cycle that the loop skips after it has pumped, once the output has first reached regulation, and falls only with EN. It is not a power-good flag: an overload or a lost reference after READY leaves it high. An integrator who needs power-good must watch VOUT.
 - The output is untrimmed. VOUT follows VREF through the divider ratio of 0.3.
 - VSS is the substrate. The p+ rings of the pump cells collect what the drains of the well-rail PMOS inject.
 
 ## Performance
 
-Every row of the specification and of the project at every corner, from the CI run of commit c2cc3c9 (`signoff run signoff/agrafe_pump.toml` on a clean clone). The four pump cells are extracted from their layouts, and the margin is the distance of the worst value to its limit.
+Every row of the specification and of the project at every corner, from the CI run of commit d75981a (`signoff run signoff/agrafe_pump.toml` on a clean clone, SIGNOFF PASS). The four pump cells are extracted from their layouts, and the margin is the distance of the worst value to its limit.
 
 | Row | Limit | tt | ss_cold | ff_hot | Margin | Netlist |
 |---|---|---|---|---|---|---|
-| Mean output voltage, 0 to 5 uA, with mismatch | 3.8 to 4.2 V | 3.921 to 4.092 | 3.895 to 4.09 | 3.952 to 4.1 | 0.0955 V | schematic |
-| Output ripple peak to peak, 0 to 5 uA | <= 150 mV | 70.8 to 75.21 | 42.41 to 51.51 | 105.2 to 109.8 | 40.2 mV | schematic |
-| Power conversion efficiency at 5 uA | >= 35 % | 54.68 | 57.49 | 46.22 | 11.2 % | schematic |
-| Supply current with no load, regulating | <= 6 uA | 3.375 |  |  | 2.63 uA | schematic |
-| Enable to the first skipped clock cycle at 5 uA | <= 12 us | 3.605 | 5.506 | 2.605 | 6.49 us | schematic |
-| Reverse charge through the main switches, share of forward charge per cycle, pumping every cycle at 5 uA | <= 2 % | 1.448 |  |  | 0.552 % | schematic |
-| Output divider current at 4.2 V | <= 0.5 uA | 0.3362 | 0.2924 | 0.3955 | 0.104 uA | schematic |
-| Whole circuit from enable regulates at 5 uA, every corner | 3.8 to 4.2 V | 4.003 | 3.985 | 4.024 | 0.176 V | schematic |
-| Whole circuit through enable, load steps, disable and re-enable, mean output in each steady window | 3.8 to 4.2 V | 4 to 4.02 |  |  | 0.18 V | schematic |
-| Behavioural model against the transistors, mean output at 5 uA | <= 3 % | 0.2082 | 0.09918 | 0.2297 | 2.77 % | schematic |
-| Failures of the self-checking logic bench around the model | <= 0  | 0 |  |  | 0  | configured |
-| Unknown outputs after reset in Icarus | <= 0  | 0 |  |  | 0  | configured |
-| Worst setup slack of the routed logic at the slow and fast corners, 5% derate | >= 0 ns | 27.92 |  |  | 27.9 ns | configured |
-| Worst hold slack of the routed logic at the slow and fast corners, 5% derate | >= 0 ns | 0.18 |  |  | 0.18 ns | configured |
-| Routing violations of the logic | <= 0  | 0 |  |  | 0  | configured |
-| Power conversion efficiency at 5 uA, typical (stretch) | >= 50 % | 54.68 |  |  | 4.68 % | schematic |
-| Mean output in each steady window of a supply step up by 0.36 V and back, at 5 uA | 3.8 to 4.2 V |  | 3.982 to 4 |  | 0.182 V | schematic |
-| Output when READY rises after enable and after each re-enable | >= 3.8 V | 4.013 to 4.052 |  |  | 0.213 V | schematic |
-| Level of a phase that must have finished falling when the next edge starts | <= 10 % | 2.233 | 0.3099 | 2.579 | 7.42 % | schematic |
-| Level of a phase that must have finished rising when the next edge starts | >= 90 % | 95.05 | 99.62 | 99.68 | 5.05 % | schematic |
-| CLKP rising to the last edge of the sequence | <= 14 ns | 5.955 | 7.563 | 3.731 | 6.44 ns | schematic |
-| CLKP falling to the last edge of the sequence | <= 14 ns | 6.07 | 7.654 | 3.772 | 6.35 ns | schematic |
+| Mean output voltage, 0 to 5 uA, with mismatch | 3.8 to 4.2 V | 3.923 to 4.113 | 3.898 to 4.103 | 3.953 to 4.111 | 0.0875 V | schematic |
+| Output ripple peak to peak, 0 to 5 uA | <= 150 mV | 67.77 to 71.71 | 35.33 to 47.38 | 104.7 to 109.3 | 40.7 mV | schematic |
+| Power conversion efficiency at 5 uA | >= 35 % | 53.47 | 56.1 | 45.59 | 10.6 % | schematic |
+| Supply current with no load, regulating | <= 6 uA | 3.559 | | | 2.44 uA | schematic |
+| Enable to the first skipped clock cycle at 5 uA | <= 12 us | 3.605 | 5.506 | 2.705 | 6.49 us | schematic |
+| Reverse charge through the main switches, share of forward charge per cycle, pumping every cycle at 5 uA | <= 2 % | 1.27 | | | 0.73 % | schematic |
+| Output divider current at 4.2 V | <= 0.5 uA | 0.3372 | 0.2641 | 0.4396 | 0.0604 uA | schematic |
+| Whole circuit from enable regulates at 5 uA, every corner | 3.8 to 4.2 V | 4.002 | 3.984 | 4.026 | 0.174 V | schematic |
+| Whole circuit through enable, load steps, disable and re-enable, mean output in each steady window | 3.8 to 4.2 V | 3.999 to 4.017 | | | 0.183 V | schematic |
+| Behavioural model against the transistors, mean output at 5 uA | <= 3 % | 0.324 | 0.1921 | 0.3321 | 2.67 % | schematic |
+| Failures of the self-checking logic bench around the model | <= 0 | 0 | | | 0 | configured |
+| Unknown outputs after reset in Icarus | <= 0 | 0 | | | 0 | configured |
+| Worst setup slack of the routed logic at the slow and fast corners, 5% derate | >= 0 ns | 28.34 | | | 28.3 ns | configured |
+| Worst hold slack of the routed logic at the slow and fast corners, 5% derate | >= 0 ns | 0.17 | | | 0.17 ns | configured |
+| Routing violations of the logic | <= 0 | 0 | | | 0 | configured |
+| Power conversion efficiency at 5 uA, typical (stretch) | >= 50 % | 53.47 | | | 3.47 % | schematic |
+| Mean output in each steady window of a supply step up by 0.36 V and back, at 5 uA | 3.8 to 4.2 V | | 3.981 to 4.021 | | 0.179 V | schematic |
+| Output when READY rises after enable and after each re-enable | >= 3.8 V | 4.007 to 4.034 | | | 0.207 V | schematic |
+| Level of a phase that must have finished falling when the next edge starts | <= 10 % | 0.3751 | 0.3274 | 2.578 | 7.42 % | schematic |
+| Level of a phase that must have finished rising when the next edge starts | >= 90 % | 99.65 | 99.6 | 99.67 | 9.6 % | schematic |
+| CLKP rising to the last edge of the sequence | <= 14 ns | 4.721 | 7.571 | 3.736 | 6.43 ns | schematic |
+| CLKP falling to the last edge of the sequence | <= 14 ns | 4.787 | 7.662 | 3.778 | 6.34 ns | schematic |
 | Comparator trip point against VREF through the divider, kickback and clocking included | -10 to 10 mV | -2.139 | -2.46 | -2.141 | 7.54 mV | schematic |
-| Pump edges after enable with VREF at 0 V, 5 uA | <= 0  | 0 | 0 | 0 | 0  | schematic |
-| READY rises after enable with VREF at 0 V, 5 uA | <= 0  | 0 | 0 | 0 | 0  | schematic |
-| Behavioural model with parameters from the block benches, mean output at 5 uA | 3.8 to 4.2 V | 3.993 | 3.978 | 4.009 | 0.178 V | schematic |
+| Pump edges after enable with VREF at 0 V, 5 uA | <= 0 | 0 | 0 | 0 | 0 | schematic |
+| READY rises after enable with VREF at 0 V, 5 uA | <= 0 | 0 | 0 | 0 | 0 | schematic |
+| Behavioural model with parameters from the block benches, mean output at 5 uA | 3.8 to 4.2 V | 3.989 | 3.978 | 4.009 | 0.178 V | schematic |
 
 
-Mean VOUT is given over the nominal run and the 10 mismatch samples, and the row holds the 3-sigma span about their mean to the limit. Ripple, efficiency and supply current are nominal. The figures of the behavioural model come from the model bench of the same run, which fits its parameters to its own block simulations at each corner.
+Mean VOUT is given as the 3-sigma span about the mean of the nominal run and the 10 mismatch samples, which the row holds to the limit. Ripple, efficiency and supply current are nominal. The figures of the behavioural model come from the model bench of the same run, which fits its parameters to its own block simulations at each corner.
 
 ## Drawn cells
 
 | Cell | Area (um2) | Extracted wiring (fF) | Own row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| pump_stage | 2551 | 265 | output resistance of stage 1 at 10 MHz, at most 60 kOhm | 22.5 kOhm | 27.2 kOhm | 19.7 kOhm |
+| pump_stage | 2551 | 268 | output resistance of stage 1 at 10 MHz, at most 60 kOhm | 22.5 kOhm | 27.2 kOhm | 19.7 kOhm |
 | gate_boost | 189 | 29 | boosted NMOS gate above VIN, at least 1.15 V | 1.48 V | 1.29 V | 1.66 V |
 | pgate_boost | 209 | 23 | PMOS gate below the stage output, at least 1.4 V | 1.64 V | 1.46 V | 1.82 V |
 | well_boost | 518 | 52 | well rail minus the highest PMOS drain in its well, at least -0.3 V | -0.132 V | -0.137 V | -0.127 V |
 
-These come from the four analog sign-offs of the CI run of commit c2cc3c9, which gave the same figures as those of commit 74a6013, with DRC in the kit's KLayout deck and Magic's full rules and LVS against the schematics. The clock driver, comparator, divider and logic are simulated from their SPICE netlists with estimated wire loads.
+These come from the four analog sign-offs of the CI run of commit d75981a, with DRC in the kit's KLayout deck and Magic's full rules and LVS against the schematics. The clock driver, comparator, divider and logic are simulated from their SPICE netlists with estimated wire loads.
 
 ![pump_stage](layout_pump_stage.png)
 
@@ -109,18 +110,41 @@ No-load supply current over whole ripple periods, from `make idle-share` on comm
 
 ## Parasitic bipolars and device voltages
 
-The kit's vertical PNP sits at every p+ drain of the pump and its NPN at every n+ drain, in every bench. In the 69 steady runs of the CI run of commit c2cc3c9 (0, 2.5 and 5 uA, every corner and mismatch sample) the PNP substrate current stays within 0.05% of the current delivered to the output, a PMOS drain rises at most 0.20 V above its well rail, the first lift after a skip included, and a flying node drops at most 0.76 V below its p-well, where the NPN recharges it from the stage input.
+The kit's vertical PNP sits at every p+ drain of the pump and its NPN at every n+ drain, in every bench. In the 69 steady runs of the CI run of commit d75981a (0, 2.5 and 5 uA, every corner and mismatch sample) the PNPs inject at most 0.050% of the current delivered to the output (ss_cold, no load, sample 6), a PMOS drain rises at most 0.20 V above its well rail, the first lift after a skip included, and a flying node drops at most 0.73 V below its p-well, where the NPN recharges it from the stage input. Sign-offs before commit d75981a printed this share with the opposite sign (doc/failures.md).
 
-In those runs the largest gate voltage on a g5v0d10v5 device was 2.72 V and the largest drain-source voltage 2.14 V. Across a MIM capacitor the largest voltage was 3.05 V.
+At the first pump edge after a disable the flying, PMOS-gate and well_boost nodes lift before their well rail can follow, and a PMOS drain stands 0.92 V over its rail at tt, 0.97 V at ss_cold and 0.78 V at ff_hot for a few nanoseconds. The PNPs then send 0.51, 0.54 and 0.46 pC into the substrate from EN to READY (start-up bench of the same run). After READY no drain rises more than 0.19 V over its rail. This first-lift bias is open (signoff/pending, first_lift_bias).
+
+In the steady runs the largest gate voltage on a g5v0d10v5 device was 2.71 V and the largest drain-source voltage 2.13 V. Across a MIM capacitor the largest voltage was 3.05 V.
+
+## Divider current
+
+ngspice drops the temperature coefficients of res_xhigh_po. The divider bench therefore scales the simulated current at 4.2 V by the body coefficients of the kit's model card (tc1 -1.47e-3/K, tc2 2.7e-6/K2 about 25 C) at the corner's temperature, and the row judges the scaled figure: 0.337 uA at tt, 0.264 uA at ss_cold and 0.440 uA at ff_hot, against 0.336, 0.292 and 0.396 uA as simulated (CI run of commit d75981a). The heads of each unit are 184 Ohm of its 625 kOhm, so their own coefficients are left out.
+
+## Supply current while disabled
+
+While EN is low the clock of every flop and latch of pulse_skip is gated off. From the disabled bench (output near 0 V, `signoff sim signoff/agrafe_pump.toml disabled` on commit 8fb425c, schematic):
+
+| Corner | CLK running (uA) | CLK stopped (uA) |
+|---|---:|---:|
+| tt | 0.233 | 0.002 |
+| ff_hot | 1.052 | 0.554 |
+
+With the output just regulated at 4 V, the sequence bench read 0.51 uA over the 2 us disable and 0.38 uA over the 10 us disable at tt, CLK running (CI run of commit d75981a).
+
+## Reversion
+
+The reverse share of 1.27% at tt is the worst main switch lead. About 0.3 to 0.45 points of it are displacement current through the coupling of each flying node to its switch leads in the drawn pump_stage (0.31 and 0.41 fF, 0.28 fF of it inside the switch device), which the lead probes count although it returns within the cycle. With those couplings removed from the netlist the shares equal the schematic's 0.82%.
 
 ## Plots
 
-The plots are drawn by `make datasheet-plots` (scripts/datasheet_plots.py) from the sign-off run folder of the CI run of commit c2cc3c9, at tt.
+The plots are drawn by `make datasheet-plots` (scripts/datasheet_plots.py) from the sign-off run folder of the CI run of commit d75981a, at tt.
 
 ![VOUT and supply current over load](datasheet_load.png)
 
 ![Efficiency over load](datasheet_efficiency.png)
 
 ![Start-up at 5 uA](datasheet_startup.png)
+
+The steady-state plot shows the whole run, from the presets on. Its first burst is started by the first decision, about 0.4 us after the presets, and the window of the row opens at the first burst start after 1 us.
 
 ![Steady state at 5 uA](datasheet_ripple.png)
