@@ -228,12 +228,18 @@ def test_forward_bias_from_enable_to_ready():
     assert figures["fwd_enable_to_ready"] == pytest.approx(0.4, abs=1e-9)
 
 
-def test_sequence_windows_follow_enable_and_load():
+def sequence_table():
+    """A disable from 5 to 6 us, READY at 0.3 and 6.5 us, and 5 uA from 8 us on."""
     table = steady_table(stop=12e-6)
     time = table["time"]
     table["en"] = [0.0 if 5e-6 <= t < 6e-6 else VDD for t in time]
     table["iload"] = [5e-6 if t >= 8e-6 else 0.0 for t in time]
     table["ready"] = [VDD if 0.3e-6 <= t < 5e-6 or t >= 6.5e-6 else 0.0 for t in time]
+    return table
+
+
+def test_sequence_windows_follow_enable_and_load():
+    table = sequence_table()
     windows, at_ready, on_skip, disabled = measure.sequence(table, VDD, settle=0.5e-6)
     assert [round(load * 1e6, 3) for load, _ in windows] == [0.0, 0.0, 5.0]
     assert all(value == pytest.approx(4.0, abs=2e-3) for _, value in windows)
@@ -244,11 +250,8 @@ def test_sequence_windows_follow_enable_and_load():
 
 
 def test_window_after_a_load_step_opens_at_the_step():
-    table = steady_table(stop=12e-6)
+    table = sequence_table()
     time = table["time"]
-    table["en"] = [0.0 if 5e-6 <= t < 6e-6 else VDD for t in time]
-    table["iload"] = [5e-6 if t >= 8e-6 else 0.0 for t in time]
-    table["ready"] = [VDD if 0.3e-6 <= t < 5e-6 or t >= 6.5e-6 else 0.0 for t in time]
     # 0.1 V low for the first 0.5 us after the step, and 4.0 V after it.
     table["vout"] = [3.9 if 8e-6 <= t < 8.5e-6 else 4.0 for t in time]
     windows, _, _, _ = measure.sequence(table, VDD, settle=0.5e-6)
