@@ -104,6 +104,36 @@ Each lever was run beside the deck of commit c3b6cd3, one bench at one corner on
 
 The after column of the steady rows and the sequence is the wall time of the run in the CI run of commit d75981a, with eight runs at once. A loaded window of three periods was tried first and scattered the efficiency by 6 points (doc/failures.md).
 
+### Long runs
+
+`make long-runs` reran each corner at no load and 5 uA from the decks of the CI run of commit d75981a, nominal and the mismatch samples of highest and lowest mean output, with the burst count lifted so that each run went on for 76 us (no load) or 60 us (5 uA). Each row compares the bench's own window (one ripple period with no load, ten with 5 uA) with the window of the same length that starts at least 50 us after it, and agrees when mean and ripple are each within 3 mV. Five runs that held no late window were run again for 90 and 66 us.
+
+| Corner | Load (uA) | Run | Sample | First mean (V) | Late mean (V) | First ripple (mV) | Late ripple (mV) | Late window from (us) | Agree |
+|---|---:|---|---:|---:|---:|---:|---:|---:|---|
+| tt | 0 | nominal | 0 | 4.0194 | 4.0192 | 67.8 | 67.4 | 65.9 | yes |
+| tt | 0 | highest | 1 | 4.0655 | 4.0654 | 65.2 | 65.2 | 65.4 | yes |
+| tt | 0 | lowest | 9 | 3.9807 | 3.9803 | 71.2 | 69.3 | 74.1 | yes |
+| tt | 5 | nominal | 0 | 4.0020 | 4.0016 | 71.6 | 71.4 | 51.8 | yes |
+| tt | 5 | highest | 1 | 4.0494 | 4.0472 | 67.1 | 69.1 | 51.8 | yes |
+| tt | 5 | lowest | 9 | 3.9660 | 3.9649 | 68.8 | 68.7 | 51.3 | yes |
+| ss_cold | 0 | nominal | 0 | 4.0016 | 4.0016 | 36.0 | 35.7 | 58.5 | yes |
+| ss_cold | 0 | highest | 1 | 4.0589 | 4.0601 | 32.7 | 33.0 | 54.9 | yes |
+| ss_cold | 0 | lowest | 9 | 3.9653 | 3.9651 | 38.0 | 37.4 | 67.6 | yes |
+| ss_cold | 5 | nominal | 0 | 3.9856 | 3.9872 | 47.4 | 49.4 | 51.3 | yes |
+| ss_cold | 5 | highest | 1 | 4.0473 | 4.0483 | 43.5 | 43.2 | 51.3 | yes |
+| ss_cold | 5 | lowest | 9 | 3.9536 | 3.9533 | 56.8 | 56.7 | 51.7 | yes |
+| ff_hot | 0 | nominal | 0 | 4.0391 | 4.0388 | 104.7 | 104.7 | 73.4 | yes |
+| ff_hot | 0 | highest | 1 | 4.0738 | 4.0742 | 102.1 | 102.2 | 67.4 | yes |
+| ff_hot | 0 | lowest | 9 | no whole window starts 50 us after the first | | | | | no |
+| ff_hot | 5 | nominal | 0 | 4.0224 | 4.0250 | 106.0 | 105.1 | 51.3 | yes |
+| ff_hot | 5 | highest | 1 | 4.0620 | 4.0607 | 99.4 | 99.0 | 51.6 | yes |
+| ff_hot | 5 | lowest | 2 | 3.9931 | 3.9924 | 127.1 | 118.0 | 51.4 | no |
+
+16 of the 18 runs agree, within 2.6 mV of mean and 2.0 mV of ripple. Two do not:
+
+- ff_hot, no load, sample 9, which trips lowest, held no whole window 50 us after its first even in 90 us, so it was not compared.
+- ff_hot, 5 uA, sample 2 agrees in its mean (0.7 mV) but its first window reads 9 mV more ripple than the late one. It is the run whose comparator decisions crossed furthest at the default tolerance (next section), and a wrongly passed cycle in the first window lifts its ripple.
+
 ### Comparator tolerance
 
 The whole-macro benches integrate at ngspice's default reltol of 1e-3. `make comparator-tolerance` reran the four steady runs of the CI run of commit d75981a whose decisions crossed furthest, at 1e-3 and at 1e-4:
