@@ -75,7 +75,7 @@ The rows, the analog sign-offs of the drawn cells and the planted faults are in 
 
 ### Sign-off time
 
-In the CI run of commit d75981a on 8 cores the whole `.ci/run` took 1464 s (24.4 minutes), of which the whole-macro sign-off took 1390 s with its three planted faults. `scripts/bench_times.py` times every run folder from its first input to its last log, command benches included, and the model bench prints the time of each of its decks (at tt: steady 67 s, trip 16 s, quiescent 15 s, pump core 16 s).
+In the CI run of commit d75981a on 8 cores the whole `.ci/run` took 1464 s (24.4 minutes), of which the whole-macro sign-off took 1390 s with its three planted faults. The same run on commit ab9c94b, whose changes since d75981a touch only documents, the long-run script and one test, took 2280 s (38 minutes) on the same machine, with the sequence run at 418 s, the longest steady run at 312 s and 12,943 s of runs in all. So the sum of run seconds rose by 1.6 times with no change to any deck, and this machine's speed varies by that much between runs. On the slower run the aim of 25 minutes is missed by 13 minutes and the 400 s limit for one run by 18 s. The sequence run is then the first to cut further. `scripts/bench_times.py` times every run folder from its first input to its last log, command benches included, and the model bench prints the time of each of its decks (at tt: steady 67 s, trip 16 s, quiescent 15 s, pump core 16 s).
 
 | Bench | Runs | Total s | Longest s |
 |---|---:|---:|---:|
