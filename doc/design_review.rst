@@ -263,7 +263,10 @@ the top level are drawn.
        runs hold ten ripple periods, the sequence run starts its output at 3.0 V and stops at its
        last burst start, and every simulation of the macro solves with KLU. Each lever was run
        beside the deck of commit c3b6cd3 at tt (README, "Sign-off time").
-     - The CI run of commit d75981a: whole run 1464 s (24.4 minutes) on 8 cores, longest run 277 s (sequence), sum of run seconds 8111 s.
+     - The CI run of commit d75981a: whole run 1464 s (24.4 minutes) on 8 cores, longest run
+       277 s (sequence), sum of run seconds 8111 s. The CI run of commit ab9c94b, with no deck
+       changed, took 2280 s, longest run 418 s, 12,943 s in all, so on the slower run the aim
+       is missed (README, "Sign-off time").
    * - R4.2
      - A one-period window that opens at a fixed preset reads about half of a sample's offset,
        and the 5 uA window drifted upward as the comparator's kick relaxed through the divider.

@@ -122,8 +122,6 @@ def simulate(folder, spiceinit):
 
 
 def run_all(jobs, spiceinit, workers):
-    if os.environ.get("RERUN_TABLES_ONLY"):
-        return
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
         for future in [pool.submit(simulate, folder, spiceinit) for folder in jobs]:
             future.result()
@@ -163,7 +161,7 @@ def early_and_late(table, vdd, load, later=LATER):
             window(table, vdd, starts[late[0]], starts[late[0] + periods]), starts[late[0]])
 
 
-def long_runs(signoff, out, workers):
+def long_runs(signoff, out, workers, simulate_runs=True):
     runs = steady_runs(signoff)
     spiceinit = os.path.join(ROOT, signoff, "spice")
     jobs, rows = [], []
@@ -173,10 +171,12 @@ def long_runs(signoff, out, workers):
                 with open(os.path.join(source, "run.sp")) as handle:
                     deck = handle.read()
                 folder = os.path.join(ROOT, out, "long", os.path.basename(source))
-                prepare(source, folder, patched(deck, {"starts": 100000, "tstop": f"{LONG_STOP[load]:.3g}"}))
+                if simulate_runs:
+                    prepare(source, folder, patched(deck, {"starts": 100000, "tstop": f"{LONG_STOP[load]:.3g}"}))
                 jobs.append(folder)
                 rows.append((corner, load, label, sample, folder, corner_vdd(deck)))
-    run_all(jobs, spiceinit, workers)
+    if simulate_runs:
+        run_all(jobs, spiceinit, workers)
     print("| Corner | Load (uA) | Run | Sample | First mean (V) | Late mean (V) | First ripple (mV) "
           "| Late ripple (mV) | Late window from (us) | Agree |")
     print("|---|---:|---|---:|---:|---:|---:|---:|---:|---|")
@@ -230,10 +230,13 @@ def main(argv=None):
     parser.add_argument("--signoff", default=SIGNOFF, help="folder of the sign-off run")
     parser.add_argument("--out", default=OUT)
     parser.add_argument("--workers", type=int, default=WORKERS)
+    parser.add_argument("--tables-only", action="store_true",
+                        help="long: read the tables that an earlier run left in --out, simulate nothing")
     options = parser.parse_args(argv)
     try:
         if options.kind == "long":
-            return 1 if long_runs(options.signoff, options.out, options.workers) else 0
+            return 1 if long_runs(options.signoff, options.out, options.workers,
+                                  simulate_runs=not options.tables_only) else 0
         return tolerance_runs(options.signoff, options.out, options.workers)
     except (RerunError, MeasureError) as error:
         print(f"rerun_steady: {error}", file=sys.stderr)
