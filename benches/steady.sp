@@ -33,8 +33,13 @@ Cready ready 0 5f
 * left out of the window, which opens at the first burst that the loop starts from its own trip
 * point after a skipped cycle. A window that opened at the preset would read about half of such
 * a sample's offset with no load.
+*
+* With no load V1 starts 20 mV over the midpoint of VDD and VOUT, where it stands at a burst
+* start after a long skip at every corner. Started 50 mV over it, the first period read 2 to 3 mV
+* more ripple than the second, so the window had to wait for the second. With a load the settle
+* time takes V1 to its level before the window opens.
 .param vop = 4.0
-.param v1p = {(vop + vdd)/2 + 0.05}
+.param v1p = {(vop + vdd)/2 + (iload < 1e-6 ? 0.02 : 0.05)}
 .ic v(vout)={vop} v(xdut.v1)={v1p}
 .csparam vop_preset = {vop}
 .ic v(xdut.xcore.f1a)={v1p} v(xdut.xcore.f1b)={vdd} v(xdut.xcore.g1a)={vdd} v(xdut.xcore.g1b)={1.78*vdd}
@@ -61,14 +66,13 @@ Cready ready 0 5f
 .option itl1=1000 gminsteps=1
 
 * WINDOW
-* The run stops at a burst start counted from settle on. With no load it is the third, and the
-* window is the ripple period between the second and the third: settle leaves out a burst that
-* the first decision starts, and the first period that the loop starts lifts VOUT 3 to 5 mV more
-* than later ones do. With a load it is the eleventh, so that the window holds ten periods, over
-* which the mean output and the ripple agree with long operation within 1 mV. tstop only bounds
-* a run that never gets there, which then fails in the measurement.
+* The run stops at a burst start counted from settle on. With no load it is the second, and the
+* window is the first ripple period that the loop starts, since settle leaves out a burst that
+* the first decision starts. With a load it is the eleventh, so that the window holds ten
+* periods, over which the mean output and the ripple agree with long operation within 1 mV.
+* tstop only bounds a run that never gets there, which then fails in the measurement.
 .param settle = {iload < 1e-6 ? 0.45u : 1u}
-.param starts = {iload < 1e-6 ? 3 : 11}
+.param starts = {iload < 1e-6 ? 2 : 11}
 .param stop_count = {starts - 0.5}
 .param tstop = {iload < 1e-6 ? 45u : 20u}
 Bclkp_copy clkp_copy 0 V = v(xdut.clkp)

@@ -10,7 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
 from measure import (CLOCK_LEVEL_SHARE, MeasureError, column, mean_between,  # noqa: E402
-                     read_table, ripple_window, steady_settle, steady_skip)
+                     read_table, ripple_window, steady_settle)
 
 OUT = os.path.join("build", "idle_share")
 TOP = "agrafe_pump"
@@ -181,13 +181,13 @@ def configuration(text, deck, bench="steady", new=False):
 
 # FIGURES
 
-def shares(table, settle=steady_settle(0.0), skip=steady_skip(0.0)):
+def shares(table, settle=steady_settle(0.0)):
     """Mean supply current of each block and of the whole macro, uA, over whole ripple periods
     from the first burst after settle, as the steady bench takes its no-load figures."""
     time = column(table, "time")
     vdd = column(table, "vdd")[0]
     start, stop, periods, regulating = ripple_window(
-        time, column(table, "clk"), column(table, "clkp"), CLOCK_LEVEL_SHARE * vdd, settle, skip=skip)
+        time, column(table, "clk"), column(table, "clkp"), CLOCK_LEVEL_SHARE * vdd, settle)
     if not regulating:
         raise MeasureError("the pump never skips, so the run is not at no load")
     currents = {net: 1e6 * mean_between(time, column(table, f"share_{net}"), start, stop)

@@ -326,12 +326,6 @@ def steady_settle(iload):
     return 1e-6 if iload > 0 else 0.45e-6
 
 
-def steady_skip(iload):
-    """Burst starts after settle left out of the steady window: with no load the first ripple
-    period, whose burst lifts the output a little more than later ones."""
-    return 0 if iload > 0 else 1
-
-
 def check_burst_count(table, starts):
     """The bench's burst counter must agree with the starts found here.
 
@@ -343,7 +337,7 @@ def check_burst_count(table, starts):
         raise MeasureError(f"the bench counted {counted} burst starts where {starts} were found")
 
 
-def steady(table, vdd, iload, settle, skip=0):
+def steady(table, vdd, iload, settle):
     """Figures over whole ripple periods from the first burst after settle.
 
     The bench presets every pump-core node at the level where a burst leaves it, so the first
@@ -353,9 +347,9 @@ def steady(table, vdd, iload, settle, skip=0):
     time = column(table, "time")
     level = CLOCK_LEVEL_SHARE * vdd
     start, stop, periods, regulating = ripple_window(
-        time, column(table, "clk"), column(table, "clkp"), level, settle, skip=skip)
+        time, column(table, "clk"), column(table, "clkp"), level, settle)
     if regulating:
-        check_burst_count(table, periods + 1 + skip)
+        check_burst_count(table, periods + 1)
     vout = column(table, "vout")
     supply = [-current for current in column(table, "ivdd")]
     vout_mean = mean_between(time, vout, start, stop)
@@ -642,7 +636,7 @@ def main(argv=None):
         if options.bench == "steady":
             iload = options.iload if options.iload is not None else environment_number("SIGNOFF_ILOAD")
             settle = options.settle if options.settle is not None else steady_settle(iload)
-            print_figures(steady(table, vdd, iload, settle, steady_skip(iload)))
+            print_figures(steady(table, vdd, iload, settle))
         elif options.bench == "startup":
             print_figures(startup(table, vdd, 2e-6 if options.settle is None else options.settle))
         elif options.bench == "no_reference":

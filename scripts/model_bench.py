@@ -10,13 +10,19 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
-from measure import MeasureError, read_table, steady, steady_settle, steady_skip  # noqa: E402
+from measure import MeasureError, read_table, steady, steady_settle  # noqa: E402
 
 FREQUENCY = 10e6   # Hz, CLK of every bench
 VREF = 1.2         # V
 DIVIDER_VOLTS = 4.2  # output at which the divider bench reads its current
 LOADS = [index * 0.5e-6 for index in range(11)]
 FULL_LOAD = 5e-6
+
+# The steady bench at 5 uA ends at its fourth burst start, three ripple periods in place of its
+# own ten. In the 33 runs at 5 uA of the sign-off of commit 5f687b0 the mean of the first three
+# periods lay within 2.3 mV of the ten-period mean in the nominal runs and within 8.7 mV in every
+# run, against the 3% of the model row, and it took under half the time.
+STEADY_STARTS = 4
 CYCLES = 4000
 SETTLE_CYCLES = 500
 SETTLE_TOLERANCE = 0.01  # largest change of a charge per cycle between the window's halves
@@ -62,7 +68,11 @@ def printed_figures(text, names):
 # DECKS
 
 def compose(deck, header, netlist, parameters=None):
-    """The deck with the corner's header and cell netlist, $ROOT and its .include paths resolved."""
+    """The deck with the corner's header and cell netlist, $ROOT and its .include paths resolved.
+
+    Each of parameters is set ahead of the deck and takes the place of the deck's own .param
+    line of that name.
+    """
     try:
         with open(deck) as handle:
             lines = handle.read().splitlines()
@@ -71,8 +81,12 @@ def compose(deck, header, netlist, parameters=None):
     if not lines:
         raise ModelError(f"{deck} is empty")
     folder = os.path.dirname(os.path.abspath(deck))
+    parameters = parameters or {}
     body = []
     for line in lines[1:]:
+        own = re.match(r"^\.param\s+(\w+)\s*=", line, re.IGNORECASE)
+        if own and own.group(1) in parameters:
+            continue
         line = line.replace("$ROOT", ROOT)
         match = re.match(r"^(\.include\s+)(\S+)(.*)$", line, re.IGNORECASE)
         if match:
@@ -80,7 +94,7 @@ def compose(deck, header, netlist, parameters=None):
             line = match.group(1) + os.path.normpath(os.path.join(folder, path)) + match.group(3)
         body.append(line)
     head = [lines[0], f".include {header}"]
-    head += [f".param {name} = {value:.9g}" for name, value in (parameters or {}).items()]
+    head += [f".param {name} = {value:.9g}" for name, value in parameters.items()]
     head.append(f".include {netlist}")
     return "\n".join(head + body) + "\n"
 
@@ -351,9 +365,9 @@ def run_corner(folder, header, netlist, vdd):
 
     # TRANSISTORS AT FULL LOAD
     simulate("steady", os.path.join(ROOT, "benches/steady.sp"), folder, header, netlist,
-             {"iload": FULL_LOAD})
+             {"iload": FULL_LOAD, "starts": STEADY_STARTS})
     transistors = steady(read_table(os.path.join(folder, "steady.dat")), vdd, FULL_LOAD,
-                         steady_settle(FULL_LOAD), steady_skip(FULL_LOAD))
+                         steady_settle(FULL_LOAD))
 
     figures["vout_error_pct"] = vout_error_pct(sweep["model_vout_5u"], transistors["vout_mean"])
     figures.update(sweep)

@@ -13,7 +13,7 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
 from measure import (CLOCK_LEVEL_SHARE, MeasureError, burst_starts, clock_period,  # noqa: E402
                      column, crossings, extremes_between, mean_between, read_table, steady,
-                     steady_settle, steady_skip)
+                     steady_settle)
 
 SIGNOFF = os.path.join("build", "signoff", "agrafe_pump")
 OUT = os.path.join("build", "rerun")
@@ -28,7 +28,7 @@ RUN = re.compile(r"^(?P<corner>\w+?)_iload_(?P<load>[^_]+)(?:_sample_(?P<sample>
 LONG_CORNERS = ["tt", "ss_cold", "ff_hot"]
 LONG_LOADS = [0.0, 5e-6]
 LATER = 50e-6
-LONG_STOP = {0.0: 90e-6, 5e-6: 66e-6}  # the no-load window starts up to 22 us in, a period is at most 12.5 us
+LONG_STOP = {0.0: 90e-6, 5e-6: 66e-6}  # the no-load window starts up to 9 us in, a period is at most 12.5 us
 AGREEMENT = {"vout_mean": 3e-3, "ripple_pp": 3.0}  # V, mV
 
 # TOLERANCE RUNS
@@ -150,7 +150,7 @@ def early_and_late(table, vdd, load, later=LATER):
     level = CLOCK_LEVEL_SHARE * vdd
     period = clock_period(time, column(table, "clk"), level)
     starts = [edge for edge in burst_starts(crossings(time, column(table, "clkp"), level), period)
-              if edge >= steady_settle(load)][steady_skip(load):]
+              if edge >= steady_settle(load)]
     periods = 1 if load == 0 else 10
     if len(starts) < periods + 1:
         raise MeasureError("the run holds no whole window")
@@ -161,12 +161,12 @@ def early_and_late(table, vdd, load, later=LATER):
             window(table, vdd, starts[late[0]], starts[late[0] + periods]), starts[late[0]])
 
 
-def long_runs(signoff, out, workers, simulate_runs=True):
+def long_runs(signoff, out, workers, simulate_runs=True, loads=LONG_LOADS):
     runs = steady_runs(signoff)
     spiceinit = os.path.join(ROOT, signoff, "spice")
     jobs, rows = [], []
     for corner in LONG_CORNERS:
-        for load in LONG_LOADS:
+        for load in loads:
             for label, (source, _, _, sample, _) in long_picks(runs, corner, load):
                 with open(os.path.join(source, "run.sp")) as handle:
                     deck = handle.read()
@@ -215,8 +215,8 @@ def tolerance_runs(signoff, out, workers):
     print("| Corner | Load (uA) | Sample | Figure | reltol 1e-3 | reltol 1e-4 |")
     print("|---|---:|---:|---|---:|---:|")
     for corner, load, sample, pair, vdd in rows:
-        figures = [steady(read_table(os.path.join(folder, "steady.dat")), vdd, load, steady_settle(load),
-                          steady_skip(load)) for folder in pair]
+        figures = [steady(read_table(os.path.join(folder, "steady.dat")), vdd, load, steady_settle(load))
+                   for folder in pair]
         for name in FIGURES:
             print(f"| {corner} | {load * 1e6:.3g} | {sample} | {name} | {figures[0][name]:.5g} "
                   f"| {figures[1][name]:.5g} |")
@@ -232,11 +232,15 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=WORKERS)
     parser.add_argument("--tables-only", action="store_true",
                         help="long: read the tables that an earlier run left in --out, simulate nothing")
+    parser.add_argument("--load", type=float, action="append", choices=LONG_LOADS,
+                        help="long: only this load in A (repeatable), for example 0 after a change "
+                             "to the no-load window alone")
     options = parser.parse_args(argv)
     try:
         if options.kind == "long":
             return 1 if long_runs(options.signoff, options.out, options.workers,
-                                  simulate_runs=not options.tables_only) else 0
+                                  simulate_runs=not options.tables_only,
+                                  loads=options.load or LONG_LOADS) else 0
         return tolerance_runs(options.signoff, options.out, options.workers)
     except (RerunError, MeasureError) as error:
         print(f"rerun_steady: {error}", file=sys.stderr)

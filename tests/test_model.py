@@ -58,6 +58,17 @@ def test_compose(tmp_path):
     assert lines[5] == f".include {tmp_path.parent}/cells/divider.spice"
 
 
+def test_compose_parameter_replaces_the_decks_own(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("Title line\n.param starts = {iload < 1e-6 ? 2 : 11}\n.param startsafter = 3\n"
+                    ".PARAM starts=7\nR1 a 0 1k\n")
+    text = model_bench.compose(str(deck), "h", "n", {"starts": 4})
+    assert "? 2 : 11" not in text and "starts=7" not in text
+    assert ".param starts = 4" in text
+    assert ".param startsafter = 3" in text
+    assert "R1 a 0 1k" in text
+
+
 def test_compose_missing_deck(tmp_path):
     with pytest.raises(ModelError):
         model_bench.compose(str(tmp_path / "none.sp"), "h", "n")
