@@ -5,8 +5,9 @@ agrafe-pump supply step up and back down at one load
 * SUPPLY AND INPUTS
 * CLK and EN swing to the stepping supply, as the core logic that drives them would.
 .param vhigh = {vdd + 0.36}
-* Each level holds 9 us: 2 us to settle and 7 us of window, some ten bursts at 5 uA.
-Vvdd vdd 0 PWL(0 {vdd} 9u {vdd} 10u {vhigh} 19u {vhigh} 20u {vdd} 29u {vdd})
+* Each level holds 5 us: 2 us to settle and 3 us of window, some ten bursts at 5 uA on the low
+* supply and five on the high one.
+Vvdd vdd 0 PWL(0 {vdd} 5u {vdd} 6u {vhigh} 11u {vhigh} 12u {vdd} 17u {vdd})
 Vclk clk_unit 0 PULSE(0 1 5n 1n 1n 49n 100n)
 Bclk clk_source 0 V=v(vdd)*v(clk_unit)
 Rclk clk_source clk 50
@@ -38,7 +39,7 @@ Cready ready 0 5f
 * The operating point takes dynamic gmin stepping, as in the steady bench.
 .option itl1=1000 gminsteps=1
 
-.tran 5n 29u
+.tran 5n 17u
 
 .control
 set wr_singlescale
