@@ -172,7 +172,22 @@ The first version of the steady bench's decision_overlap_mv took only the compar
 
 After a long disable every floating node of a stage rests at its DC level (tt: the stage-1 flying nodes at 1.57 V, the well_boost nodes at 1.65 V, the PMOS gates near V1 and the well rail WR1 at 1.20 V). The first rising edge of CLKP then lifts the flying, PMOS-gate and well_boost nodes by about 0.9 VDD within a nanosecond, and only the drain junctions raise a well rail (about 90 fF) that fast. Through the 0.5 um well_boost PMOS, WR1 rose a further 0.26 V in the next 50 ns. In the start-up bench at tt, RA lifted H1A and H2B 0.86 V over their rails and PB lifted the flying and well_boost nodes up to 0.91 V over theirs, and that first pump period sent 0.43 pC of the 0.50 pC that the PNPs put into the substrate from EN to READY.
 
-Two trial decks at tt, with ideal elements, showed why a precharge does not mend it. With the rails held at VDD while disabled, the floating nodes settled at the rail too, and the first lift still stood 0.90 V over it. With a 600 fF capacitor from each rail to EN, which raised WR1 to 2.73 V before the first edge, the flying and PMOS-gate nodes stayed within 0.6 V, but the well_boost nodes follow a raised rail to within about 0.8 V through their own PMOS and still stood 0.77 V over it. Reordering the first edges was not tried, since any order lifts some node by a full swing while its rail has not risen. The start-up bench now prints fwd_enable_to_ready and substrate_charge_pc, and the item stays open until the first lifts are softened, by a phase swing that ramps over the first cycles or by a well_boost that raises its rail faster.
+Two trial decks at tt, with ideal elements, showed why a precharge does not mend it. With the rails held at VDD while disabled, the floating nodes settled at the rail too, and the first lift still stood 0.90 V over it. With a 600 fF capacitor from each rail to EN, which raised WR1 to 2.73 V before the first edge, the flying and PMOS-gate nodes stayed within 0.6 V, but the well_boost nodes follow a raised rail to within about 0.8 V through their own PMOS and still stood 0.77 V over it. Reordering the first edges was not tried, since any order lifts some node by a full swing while its rail has not risen. The start-up bench now prints fwd_enable_to_ready and substrate_charge_pc.
+
+A soft start in the clock driver was then tried in trial decks at tt, made from the start-up deck of commit 5f687b0 (`signoff sim signoff/agrafe_pump.toml startup --corner tt --at iload=5e-6 --samples 0`), with ideal ramps and gates and run to 3.5 us (5 us for the slower ramp). On that deck the worst drain stood 0.916 V over its rail and the PNPs put 0.495 pC into the substrate from EN to 3.5 us. The trials gave these figures from EN to the end of the run:
+
+| Trial | Worst drain over its rail (V) | Substrate charge (pC) |
+|---|---:|---:|
+| PA and PB high level ramped from VSS to VDD over 1 us, RA held high while EN is low | 0.83 | 0.77 |
+| PA and PB low level ramped from VDD to VSS over 1 us, QA and QB held low until the ramp ends | 0.76 | 0.22 |
+| the same with a ramp of 3 us | 0.71 | |
+| the same ramp of 1 us with the 600 fF kick capacitors | 0.81 | 0.18 |
+
+Holding RA high while disabled kept the PMOS-gate nodes within 0.11 V of their rails in these four trials, since the first RA and RB edge then pulls the H nodes down. A ramped high level leaves PA and PB floating until it passes the PMOS threshold, and the swing then jumps. The ramped low level with QA and QB held low lets the flying and well_boost nodes float, so that their low level sits one junction drop under the stage input. In the trials of the ramped low level PB rested at 1.52 V, not VDD, while disabled, which lifted the stage-1 B node by 0.28 V at EN, but the worst figures come later in the ramp, where the junction sets the low level of the nodes. Once the rails had risen, this held every drain within 0.23 V until QA and QB were released, and the first recharge then stood 0.60 V over the stage-2 rail. With the kick capacitors added, the drains stayed within 0.45 V during the ramp, but the first recharge stood 0.81 V over.
+
+The ramp does not help in its first few hundred millivolts of swing, and the rail switch of well_boost is the reason. Its gate is the other well_boost node, which cannot fall more than a junction drop under the stage input, and at tt the 0.5 um switch passes 43 nA at 0.6 V of gate drive, 0.53 uA at 0.8 V and 2.7 uA at 1.0 V (0.6 V across it, well 0.6 V under its source). A disabled rail rests about 0.6 V under the stage input, so the lifted nodes stand about 0.7 V over it before the switch carries the rail's charge, and a ramp three times slower gained only 0.05 V. The drain junctions cannot raise the rail instead, since the vertical PNP gains about 12 at 0.6 V (5.2 nA of emitter current for 0.40 nA into the well), so nearly all the charge that lifts a rail through a junction goes into the substrate.
+
+The item stays open. A change in the clock driver alone does not bring the first lift within 0.6 V. The rail must start at least about 0.2 V above its stage input before the swing ramps, or the rail switch must conduct at a smaller swing, which needs a change in well_boost or in the pump core as well as a ramped swing and the release of QA and QB spread over a few cycles.
 
 ## Disabled macro drew 1.1 uA from its clock
 
