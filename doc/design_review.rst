@@ -307,9 +307,14 @@ the top level are drawn.
      - The first pump edge after a disable lifts a flying node about 0.9 V over its well rail for
        a few ns, and the PNPs send that charge into the substrate at every enable.
      - minor
-     - The start-up bench prints fwd_enable_to_ready and substrate_charge_pc. Not mended: with
-       the rails precharged while disabled the floating nodes settled at the rail too, and the
-       first lift still stood 0.90 V over it (trial decks at tt, doc/failures.md).
+     - The start-up bench prints fwd_enable_to_ready and substrate_charge_pc. Not mended after
+       three attempts in trial decks at tt (doc/failures.md): rails held at VDD while disabled
+       (0.90 V), a 600 fF kick capacitor on each rail (0.77 V at the well_boost nodes), and a
+       soft start of the phases in the clock driver (0.71 to 0.83 V). The well_boost rail switch
+       conducts only above about 0.8 V of swing, and a disabled rail rests 0.6 V under its stage
+       input. RA and RB resting high while disabled would keep the PMOS-gate nodes within
+       0.11 V. During start-up a flying node also stands up to 0.92 V under its p-well at tt,
+       where the NPN draws from the deep n-well (start-up run of commit 5f687b0).
      - Start-up bench in the sign-off, at tt, ss_cold and ff_hot: 0.92, 0.97 and 0.78 V, and
        0.51, 0.54 and 0.46 pC. Pending item first_lift_bias.
    * - R4.8

@@ -67,7 +67,7 @@ Every figure in this table comes from the CI run of commit d75981a on 2026-12-24
 | READY rises after enable with VREF at 0 V, 5 uA | <= 0 | 0 | 0 | 0 | 0 | schematic |
 | Behavioural model with parameters from the block benches, mean output at 5 uA | 3.8 to 4.2 V | 3.989 | 3.978 | 4.009 | 0.178 V | schematic |
 
-The steady runs start with every node of the pump core where a burst leaves it, VOUT at 4.0 V and FB 4 mV below the divider's ratio, where the comparator's kick leaves it once the comparator clocks. An observer in the bench counts the burst starts and stops the run at the last one that the window needs. With no load the window is one ripple period, the second that the loop starts after a skipped decision, so that a burst started by the first decision is left out and a sample that trips above the preset is read in full (review cases R4.2 and R4.10). With a load it holds ten ripple periods from 1 us on. Each regulating steady run also prints decision_overlap_mv, the highest FB - VREF at which the comparator passed a pump cycle less the lowest at which it skipped one; in that run it was at most 6.3 mV (ff_hot, 5 uA, mismatch sample 2). Compared with the sign-off of commit c2cc3c9, the upper end of the mean output rose by up to 20 mV, since the samples that trip high are now read in full, and the efficiency at tt fell from 54.7 to 53.5% over the shorter window.
+The steady runs start with every node of the pump core where a burst leaves it, VOUT at 4.0 V and FB 4 mV below the divider's ratio, where the comparator's kick leaves it once the comparator clocks. An observer in the bench counts the burst starts and stops the run at the last one that the window needs. With no load the window is one ripple period, the first that the loop starts after a skipped decision, so that a burst started by the first decision is left out and a sample that trips above the preset is read in full (review cases R4.2 and R4.10). V1 then starts 20 mV over the midpoint of VDD and VOUT, where a burst finds it after a long skip. With a load it holds ten ripple periods from 1 us on. Each regulating steady run also prints decision_overlap_mv, the highest FB - VREF at which the comparator passed a pump cycle less the lowest at which it skipped one; in that run it was at most 6.3 mV (ff_hot, 5 uA, mismatch sample 2). Compared with the sign-off of commit c2cc3c9, the upper end of the mean output rose by up to 20 mV, since the samples that trip high are now read in full, and the efficiency at tt fell from 54.7 to 53.5% over the shorter window.
 
 The clock-driver figures at tt moved when the sign-off took the KLU solver: CLKP rising to the last edge read 5.96 ns with ngspice's sparse solver and 4.72 ns with KLU, and the sparse figure moved to 5.40 ns at reltol 1e-4 while KLU's stayed at 4.72 ns, so the sparse solution at tt was the inexact one (doc/failures.md).
 

@@ -112,7 +112,7 @@ No-load supply current over whole ripple periods, from `make idle-share` on comm
 
 The kit's vertical PNP sits at every p+ drain of the pump and its NPN at every n+ drain, in every bench. In the 69 steady runs of the CI run of commit d75981a (0, 2.5 and 5 uA, every corner and mismatch sample) the PNPs inject at most 0.050% of the current delivered to the output (ss_cold, no load, sample 6), a PMOS drain rises at most 0.20 V above its well rail, the first lift after a skip included, and a flying node drops at most 0.73 V below its p-well, where the NPN recharges it from the stage input. Sign-offs before commit d75981a printed this share with the opposite sign (doc/failures.md).
 
-At the first pump edge after a disable the flying, PMOS-gate and well_boost nodes lift before their well rail can follow, and a PMOS drain stands 0.92 V over its rail at tt, 0.97 V at ss_cold and 0.78 V at ff_hot for a few nanoseconds. The PNPs then send 0.51, 0.54 and 0.46 pC into the substrate from EN to READY (start-up bench of the same run). After READY no drain rises more than 0.19 V over its rail. This first-lift bias is open (signoff/pending, first_lift_bias).
+At the first pump edge after a disable the flying, PMOS-gate and well_boost nodes lift before their well rail can follow, and a PMOS drain stands 0.92 V over its rail at tt, 0.97 V at ss_cold and 0.78 V at ff_hot for a few nanoseconds. The PNPs then send 0.51, 0.54 and 0.46 pC into the substrate from EN to READY (start-up bench of the same run). After READY no drain rises more than 0.19 V over its rail. During start-up a flying node also stands up to 0.92 V under its p-well at tt, where the NPN recharges it from the deep n-well (`signoff sim` start-up bench, commit 5f687b0). This first-lift bias is open (signoff/pending, first_lift_bias): rails held at VDD while disabled, a kick capacitor on each rail and a soft start of the phases were tried and did not bring it within 0.6 V (doc/failures.md).
 
 In the steady runs the largest gate voltage on a g5v0d10v5 device was 2.71 V and the largest drain-source voltage 2.13 V. Across a MIM capacitor the largest voltage was 3.05 V.
 

@@ -228,3 +228,7 @@ With ngspice's default sparse solver the clock_gen bench at tt gave 5.96 ns from
 ## Default tolerance flips comparator decisions
 
 `make comparator-tolerance` reran the four steady runs of the CI run of commit d75981a whose decisions crossed furthest, at reltol 1e-3 and 1e-4. At 1e-3 decisions crossed by 1.5 to 6.3 mV, at 1e-4 none did, and a wrongly passed pump cycle lifts the output a whole pump step: in mismatch sample 2 at ff_hot and 5 uA the ripple read 127 mV against 105 mV and the supply current 24.9 against 21.6 uA, and in sample 3 at tt the ripple read 79.5 against 67.0 mV and the mean 7 mV higher. The ripple and supply current read high at the default tolerance, which is the safe side of their rows, and the mean output moves both ways by a few millivolts. The item stays open in signoff/pending, since reltol 1e-4 in every run would take about 1.7 times as long.
+
+## First no-load period lifted by a high V1 preset
+
+The no-load window waited for the second ripple period that the loop starts, because the first read 2 to 3 mV more ripple and 1 to 2 mV more mean output (steady runs of the CI run of commit 5f687b0). V1 was preset 50 mV over the midpoint of VDD and VOUT, but after a long skip a burst finds it only about 20 mV over it (tt 2.92 V, ss_cold 2.83 V, ff_hot 3.02 V), so the first burst drew on a fuller V1. With V1 preset 20 mV over the midpoint, the first period that the loop starts read what the second had read before: at tt 4.0194 V, 67.9 mV and 3.568 uA against 4.0194 V, 67.8 mV and 3.56 uA, at ss_cold 4.0016 V, 36.3 mV and 3.029 uA against 4.0016 V, 36.0 mV and 3.03 uA, and at ff_hot 4.0389 V, 104.7 mV and 4.964 uA against 4.0391 V, 104.7 mV and 4.98 uA (`signoff sim` steady, no load, nominal, commit 2712deb). The window is now that first period, which cut the run at tt from 20.5 to 11.4 us of simulated time. The loaded runs keep their preset, since their 1 us of settling brings V1 to its level.
