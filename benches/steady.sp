@@ -67,16 +67,20 @@ Cready ready 0 5f
 
 * WINDOW
 * The run stops at a burst start counted from settle on. With no load it is the second, and the
-* window is the first ripple period that the loop starts, since settle leaves out a burst that
-* the first decision starts. With a load it is the eleventh, so that the window holds ten
-* periods, over which the mean output and the ripple agree with long operation within 1 mV.
-* tstop only bounds a run that never gets there, which then fails in the measurement.
+* window is the first ripple period that the loop starts. Only a burst after at least 1 us of
+* skipped cycles counts, from the start of the run for the first one, so that neither the burst
+* that the first decision starts (0.41 us into the run at tt, 0.51 us at ss_cold) nor the climb
+* of a sample that trips above the preset opens the window. With a load it is the eleventh
+* after one skipped cycle, so that the window holds ten periods, over which the mean output and
+* the ripple agree with long operation within 1 mV. tstop only bounds a run that never gets
+* there, which then fails in the measurement.
 .param settle = {iload < 1e-6 ? 0.45u : 1u}
 .param starts = {iload < 1e-6 ? 2 : 11}
+.param gap = {iload < 1e-6 ? 1u : 100n}
 .param stop_count = {starts - 0.5}
 .param tstop = {iload < 1e-6 ? 45u : 20u}
 Bclkp_copy clkp_copy 0 V = v(xdut.clkp)
-Xcounter clkp_copy count burst_counter vdd={vdd} settle={settle}
+Xcounter clkp_copy count burst_counter vdd={vdd} settle={settle} gap={gap}
 Bstop_margin stop_margin 0 V = v(count) - stop_count
 .include burst_counter.inc
 .tran 5n {tstop}

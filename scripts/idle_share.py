@@ -10,7 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
 from measure import (CLOCK_LEVEL_SHARE, MeasureError, column, mean_between,  # noqa: E402
-                     read_table, ripple_window, steady_settle)
+                     read_table, ripple_window, steady_gap, steady_settle)
 
 OUT = os.path.join("build", "idle_share")
 TOP = "agrafe_pump"
@@ -187,7 +187,7 @@ def shares(table, settle=steady_settle(0.0)):
     time = column(table, "time")
     vdd = column(table, "vdd")[0]
     start, stop, periods, regulating = ripple_window(
-        time, column(table, "clk"), column(table, "clkp"), CLOCK_LEVEL_SHARE * vdd, settle)
+        time, column(table, "clk"), column(table, "clkp"), CLOCK_LEVEL_SHARE * vdd, settle, gap=steady_gap(0.0))
     if not regulating:
         raise MeasureError("the pump never skips, so the run is not at no load")
     currents = {net: 1e6 * mean_between(time, column(table, f"share_{net}"), start, stop)

@@ -99,23 +99,26 @@ def clock_period(time, clock, level):
     return gaps[len(gaps) // 2]
 
 
-def burst_starts(edges, period):
-    """The pump edges that follow at least one skipped clock cycle (the first edge starts a burst)."""
+def burst_starts(edges, period, gap=0.0, origin=-math.inf):
+    """The pump edges that follow at least one skipped clock cycle and more than gap without a
+    pump edge. The first edge starts a burst if it comes as long after origin."""
+    least = max(1.5 * period, gap)
     return [edge for index, edge in enumerate(edges)
-            if index == 0 or edge - edges[index - 1] > 1.5 * period]
+            if edge - (edges[index - 1] if index else origin) > least]
 
 
-def ripple_window(time, clock, pump_clock, level, after, stop=None, skip=0):
+def ripple_window(time, clock, pump_clock, level, after, stop=None, skip=0, gap=0.0):
     """Whole ripple periods between the first and the last burst start in [after, stop].
 
-    The first skip burst starts in that span are left out.
+    A burst start follows more than gap without a pump edge, and the first skip burst starts in
+    that span are left out.
     When the pump never skips in that span, the window is whole clock periods instead,
     and regulating is False.
     """
     stop = time[-1] if stop is None else stop
     period = clock_period(time, clock, level)
     edges = crossings(time, pump_clock, level)
-    starts = [edge for edge in burst_starts(edges, period) if after <= edge <= stop][skip:]
+    starts = [edge for edge in burst_starts(edges, period, gap, time[0]) if after <= edge <= stop][skip:]
     if len(starts) >= 2:
         return starts[0], starts[-1], len(starts) - 1, True
     inside = [edge for edge in edges if after <= edge <= stop]
@@ -321,9 +324,21 @@ def check_preset(table, preset):
 def steady_settle(iload):
     """Time left out before the steady window, as the steady bench counts its bursts from it.
 
-    With no load it leaves out a burst that the first decision starts, 405 ns into the run.
+    With no load steady_gap already leaves out the burst that the first decision starts.
     """
     return 1e-6 if iload > 0 else 0.45e-6
+
+
+def steady_gap(iload):
+    """Least skip before a burst start that bounds the steady window, as the bench's counter
+    takes it.
+
+    With no load it is 1 us, counted from the start of the run for the first burst, which only
+    the loop's decay from its own trip point gives. The burst that the first decision starts
+    (0.41 us into the run at tt, 0.51 us at ss_cold) and the climb of a sample from the preset to
+    a higher trip point are then left out.
+    """
+    return 0.0 if iload > 0 else 1e-6
 
 
 def check_burst_count(table, starts):
@@ -347,7 +362,7 @@ def steady(table, vdd, iload, settle):
     time = column(table, "time")
     level = CLOCK_LEVEL_SHARE * vdd
     start, stop, periods, regulating = ripple_window(
-        time, column(table, "clk"), column(table, "clkp"), level, settle)
+        time, column(table, "clk"), column(table, "clkp"), level, settle, gap=steady_gap(iload))
     if regulating:
         check_burst_count(table, periods + 1)
     vout = column(table, "vout")

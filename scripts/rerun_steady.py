@@ -13,7 +13,7 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
 from measure import (CLOCK_LEVEL_SHARE, MeasureError, burst_starts, clock_period,  # noqa: E402
                      column, crossings, extremes_between, mean_between, read_table, steady,
-                     steady_settle)
+                     steady_gap, steady_settle)
 
 SIGNOFF = os.path.join("build", "signoff", "agrafe_pump")
 OUT = os.path.join("build", "rerun")
@@ -149,7 +149,8 @@ def early_and_late(table, vdd, load, later=LATER):
     time = column(table, "time")
     level = CLOCK_LEVEL_SHARE * vdd
     period = clock_period(time, column(table, "clk"), level)
-    starts = [edge for edge in burst_starts(crossings(time, column(table, "clkp"), level), period)
+    starts = [edge for edge in burst_starts(crossings(time, column(table, "clkp"), level), period,
+                                            steady_gap(load), time[0])
               if edge >= steady_settle(load)]
     periods = 1 if load == 0 else 10
     if len(starts) < periods + 1:

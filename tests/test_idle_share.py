@@ -13,7 +13,7 @@ from measure import MeasureError  # noqa: E402
 
 PERIOD = 100e-9
 VDD = 1.8
-BURST = 5
+BURST = 12  # a no-load burst start follows at least 1 us of skipped cycles
 BLOCK_CURRENTS = {"pump": 0.25e-6, "clock": 0.75e-6, "comparator": 1.0e-6, "logic": 1.5e-6}
 
 
@@ -27,7 +27,7 @@ def pulse(t, pumping):
     return VDD if pumping and 2e-9 <= phase <= 50e-9 else 0.0
 
 
-def idle_table(stop=4e-6, step=1e-9, currents=BLOCK_CURRENTS):
+def idle_table(stop=8e-6, step=1e-9, currents=BLOCK_CURRENTS):
     table = {name: [] for name in ["time", "clk", "clkp", "vdd", "ivdd"]
              + [f"share_{net}" for net in currents]}
     for index in range(int(round(stop / step)) + 1):

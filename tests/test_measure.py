@@ -27,8 +27,8 @@ def square(t, high_from, high_to):
     return VDD
 
 
-def steady_table(stop=6e-6, step=1e-9, extra=None, settle=1e-6, phase=0, first_pump=0):
-    """One pump cycle in BURST, in the cycles phase, phase + BURST, ... from first_pump on.
+def steady_table(stop=6e-6, step=1e-9, extra=None, settle=1e-6, phase=0, first_pump=0, burst=BURST):
+    """One pump cycle in burst, in the cycles phase, phase + burst, ... from first_pump on.
 
     count is the bench's burst counter, which counts burst starts from settle on.
     """
@@ -43,10 +43,10 @@ def steady_table(stop=6e-6, step=1e-9, extra=None, settle=1e-6, phase=0, first_p
     for index in range(count):
         t = index * step
         cycle = int(t // PERIOD)
-        pumping = cycle % BURST == phase and cycle >= first_pump
-        starts = [edge for edge in range(first_pump, cycle + 1) if edge % BURST == phase
+        pumping = cycle % burst == phase and cycle >= first_pump
+        starts = [edge for edge in range(first_pump, cycle + 1) if edge % burst == phase
                   and settle <= edge * PERIOD + 2.5e-9 <= t]
-        ripple = 2 * math.pi * t / (BURST * PERIOD)
+        ripple = 2 * math.pi * t / (burst * PERIOD)
         table["time"].append(t)
         table["clk"].append(square(t, 0.0, 50e-9))
         table["clkc"].append(square(t, 10e-9, 52e-9))  # evaluates from 53 ns, 50 ns before a pump edge
@@ -467,20 +467,39 @@ def test_lost_presets_fail():
         measure.steady(table, VDD, 2e-6, settle=1e-6)
 
 
+# With no load a burst start follows at least 1 us of skipped cycles, so these tables pump one
+# cycle in twelve.
+SKIPPING = 12
+
+
 def test_no_load_window_opens_at_the_first_burst_of_the_loop():
-    table = steady_table(settle=0.0, first_pump=BURST)
+    table = steady_table(stop=6.5e-6, settle=0.0, first_pump=SKIPPING, burst=SKIPPING)
     figures = measure.steady(table, VDD, 0.0, settle=0.0)
-    assert figures["window_us"] == pytest.approx(5.0, abs=1e-3)
-    assert figures["ripple_periods"] == 10
+    assert figures["window_us"] == pytest.approx(4 * SKIPPING * PERIOD * 1e6, abs=1e-3)
+    assert figures["ripple_periods"] == 4
 
 
 def test_burst_of_the_first_decision_is_left_out():
-    table = steady_table(settle=0.15e-6, phase=1)
+    table = steady_table(stop=5.5e-6, settle=0.15e-6, phase=1, burst=SKIPPING)
     figures = measure.steady(table, VDD, 0.0, settle=0.15e-6)
-    assert figures["window_us"] == pytest.approx(5.0, abs=1e-3)
-    assert figures["ripple_periods"] == 10
-    with pytest.raises(measure.MeasureError, match="counted"):
+    assert figures["window_us"] == pytest.approx(3 * SKIPPING * PERIOD * 1e6, abs=1e-3)
+    assert figures["ripple_periods"] == 3
+    # The 1 us gap alone leaves it out, as the bench's counter does with its empty timer.
+    assert measure.steady(table, VDD, 0.0, settle=0.0)["window_us"] == figures["window_us"]
+
+
+def test_no_load_bursts_need_a_long_skip():
+    table = steady_table(burst=BURST)
+    with pytest.raises(measure.MeasureError, match="fewer than two pump bursts"):
         measure.steady(table, VDD, 0.0, settle=0.0)
+    assert measure.steady_gap(0.0) == 1e-6
+    assert measure.steady_gap(5e-6) == 0.0
+
+
+def test_burst_starts_after_a_long_skip():
+    edges = [0.0, 2e-7, 4e-7, 6e-7, 2e-6, 2.1e-6, 3.5e-6]
+    assert measure.burst_starts(edges, 1e-7) == [0.0, 2e-7, 4e-7, 6e-7, 2e-6, 3.5e-6]
+    assert measure.burst_starts(edges, 1e-7, gap=1e-6) == [0.0, 2e-6, 3.5e-6]
 
 
 def test_burst_counter_stopped_half_a_step_short_agrees():
