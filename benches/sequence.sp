@@ -19,7 +19,7 @@ Cload vout 0 40p
 Cready ready 0 5f
 Vsense load_sense 0 0
 Fload vout 0 Vsense 1
-Iload 0 load_sense PWL(0 0 {tstep} 0 {tstep + 10n} 5u {tback} 5u {tback + 10n} 0)
+Iload 0 load_sense PWL(0 5u {tdown} 5u {tdown + 10n} 0 {tup} 0 {tup + 10n} 5u)
 
 * OUTPUT BEFORE ENABLE
 * The output starts at 3.0 V, as after a long disable, so the first enable pumps it the last
@@ -29,26 +29,28 @@ Iload 0 load_sense PWL(0 0 {tstep} 0 {tstep + 10n} 5u {tback} 5u {tback + 10n} 0
 
 * SCHEDULE
 * The times hold at tt, where the run takes place, each with a margin of at least a ripple
-* period at 5 uA. EN rises at 0.5 us and READY about 1.5 us later. The no-load window takes the
-* bursts near 5.3 and 13.9 us, and the load steps to 5 uA at tstep. The 2 us disable starts 20 ns
-* after a rising CLK edge that passed no pump edge, and the 10 us disable and the fall of the
-* load each come once the window after READY holds a few bursts. The run stops at the second
-* burst start after tback, which ends the last window, a whole no-load ripple period.
-.param tstep = 14.5u
-.param toff1 = 16.025u
+* period at 5 uA. The load draws 5 uA from the start, and EN rises at 0.5 us. Each disable
+* starts 20 ns after a rising CLK edge that passed no pump edge, once the window after READY
+* holds a few bursts. The load falls at tdown, near the end of a loaded ripple period, where the
+* output is close to its trip point, so that the loop starts its first no-load burst 0.6 us
+* later. Falling just after a burst, the load left the output 6 us above its trip point. The
+* load rises again at tup, once the no-load window has taken a whole ripple period, and the run
+* stops at the third burst start after tup, which ends the last window.
+.param toff1 = 4.525u
 .param ton1 = {toff1 + 2u}
 .param toff2 = {ton1 + 3.5u}
 .param ton2 = {toff2 + 10u}
-.param tback = {ton2 + 4.5u}
-.param tstop = {tback + 25u}
+.param tdown = {ton2 + 4.85u}
+.param tup = {tdown + 10.5u}
+.param tstop = {tup + 5u}
 Ven en_source 0 PWL(0 0 0.5u 0 0.501u {vdd} {toff1} {vdd} {toff1 + 1n} 0 {ton1} 0 {ton1 + 1n} {vdd}
 + {toff2} {vdd} {toff2 + 1n} 0 {ton2} 0 {ton2 + 1n} {vdd})
 
 * END OF THE RUN
 Bclkp_copy clkp_copy 0 V = v(xdut.clkp)
-Xcounter clkp_copy count burst_counter vdd={vdd} settle={tback}
+Xcounter clkp_copy count burst_counter vdd={vdd} settle={tup}
 .include burst_counter.inc
-Bstop_margin stop_margin 0 V = v(count) - 1.5
+Bstop_margin stop_margin 0 V = v(count) - 2.5
 .tran 5n {tstop}
 
 .control
