@@ -272,10 +272,13 @@ the top level are drawn.
        and the 5 uA window drifted upward as the comparator's kick relaxed through the divider.
      - serious
      - FB starts 4 mV below the divider's ratio, where the kick leaves it once the comparator
-       clocks. The no-load window is the second ripple period that the loop starts after a
-       skipped decision, and a loaded window holds ten periods.
-     - `make long-runs` on commit d75981a (README, "Long runs"): the first window against one 50 us
-       later at each corner, 0 and 5 uA, nominal and the samples of highest and lowest mean.
+       clocks, and with no load V1 starts 20 mV over the midpoint of VDD and VOUT, where a burst
+       finds it after a long skip. The no-load window is the first ripple period that the loop
+       starts after a skipped decision, and a loaded window holds ten periods.
+     - `make long-runs` (README, "Long runs"): the first window against one 50 us later at each
+       corner, 0 and 5 uA, nominal and the samples of highest and lowest mean; 17 of 18 agree,
+       and ff_hot, 5 uA, sample 2 reads 9 mV more ripple in its first window (pending item
+       comparator_tolerance).
    * - R4.3
      - Once the divider and the core are drawn, divider_tap and stage1_boost_phase patch
        schematics that no bench simulates, and the steady bench's probe of a divider resistor
@@ -339,9 +342,13 @@ the top level are drawn.
    * - R4.10
      - A preset at the nominal trip still halves the offset of a sample that trips above it.
      - serious
-     - A burst that the first decision starts is left out (the window counts burst starts from
-       0.45 us on), and the window opens at a burst that follows a skipped decision.
+     - A burst start bounds the no-load window only after at least 1 us of skipped cycles,
+       counted from the start of the run for the first, so neither the burst that the first
+       decision starts (0.41 us into the run at tt, 0.51 us at ss_cold) nor the climb of a
+       sample to a higher trip point opens the window.
      - `make long-runs` with the samples of highest and lowest no-load mean at every corner.
+       Sample 1 at ss_cold read 4.0518 V and 66.9 mV with the window opened at 0.45 us and
+       4.0589 V and 32.6 mV with the 1 us rule, against 4.0600 V and 33.0 mV 54 us later.
    * - R4.11
      - Leads joined inside a stage cell short its ports.
      - serious

@@ -67,7 +67,7 @@ Every figure in this table comes from the CI run of commit d75981a on 2026-12-24
 | READY rises after enable with VREF at 0 V, 5 uA | <= 0 | 0 | 0 | 0 | 0 | schematic |
 | Behavioural model with parameters from the block benches, mean output at 5 uA | 3.8 to 4.2 V | 3.989 | 3.978 | 4.009 | 0.178 V | schematic |
 
-The steady runs start with every node of the pump core where a burst leaves it, VOUT at 4.0 V and FB 4 mV below the divider's ratio, where the comparator's kick leaves it once the comparator clocks. An observer in the bench counts the burst starts and stops the run at the last one that the window needs. With no load the window is one ripple period, the first that the loop starts after a skipped decision, so that a burst started by the first decision is left out and a sample that trips above the preset is read in full (review cases R4.2 and R4.10). V1 then starts 20 mV over the midpoint of VDD and VOUT, where a burst finds it after a long skip. With a load it holds ten ripple periods from 1 us on. Each regulating steady run also prints decision_overlap_mv, the highest FB - VREF at which the comparator passed a pump cycle less the lowest at which it skipped one; in that run it was at most 6.3 mV (ff_hot, 5 uA, mismatch sample 2). Compared with the sign-off of commit c2cc3c9, the upper end of the mean output rose by up to 20 mV, since the samples that trip high are now read in full, and the efficiency at tt fell from 54.7 to 53.5% over the shorter window.
+The steady runs start with every node of the pump core where a burst leaves it, VOUT at 4.0 V and FB 4 mV below the divider's ratio, where the comparator's kick leaves it once the comparator clocks. An observer in the bench counts the burst starts and stops the run at the last one that the window needs. With no load the window is one ripple period, the first that the loop starts, and V1 starts 20 mV over the midpoint of VDD and VOUT, where a burst finds it after a long skip. A burst start bounds that window only after at least 1 us of skipped cycles, so that the burst of the first decision and the climb of a sample that trips above the preset are left out and such a sample is read in full (review cases R4.2 and R4.10). With a load it holds ten ripple periods from 1 us on. Each regulating steady run also prints decision_overlap_mv, the highest FB - VREF at which the comparator passed a pump cycle less the lowest at which it skipped one; in that run it was at most 6.3 mV (ff_hot, 5 uA, mismatch sample 2). Compared with the sign-off of commit c2cc3c9, the upper end of the mean output rose by up to 20 mV, since the samples that trip high are now read in full, and the efficiency at tt fell from 54.7 to 53.5% over the shorter window.
 
 The clock-driver figures at tt moved when the sign-off took the KLU solver: CLKP rising to the last edge read 5.96 ns with ngspice's sparse solver and 4.72 ns with KLU, and the sparse figure moved to 5.40 ns at reltol 1e-4 while KLU's stayed at 4.72 ns, so the sparse solution at tt was the inexact one (doc/failures.md).
 
@@ -106,33 +106,30 @@ The after column of the steady rows and the sequence is the wall time of the run
 
 ### Long runs
 
-`make long-runs` reran each corner at no load and 5 uA from the decks of the CI run of commit d75981a, nominal and the mismatch samples of highest and lowest mean output, with the burst count lifted so that each run went on for 76 us (no load) or 60 us (5 uA). Each row compares the bench's own window (one ripple period with no load, ten with 5 uA) with the window of the same length that starts at least 50 us after it, and agrees when mean and ripple are each within 3 mV. Five runs that held no late window were run again for 90 and 66 us.
+`make long-runs` reruns each corner at no load and 5 uA from the decks of a sign-off, nominal and the mismatch samples of highest and lowest mean output, with the burst count lifted so that each run goes on for 90 us (no load) or 66 us (5 uA). Each row compares the bench's own window (one ripple period with no load, ten with 5 uA) with the window of the same length that starts at least 50 us after it, and agrees when mean and ripple are each within 3 mV. The no-load rows ran from the decks of the CI run of commit 5f687b0 with the V1 preset of commit 2712deb (`python3 scripts/rerun_steady.py long --load 0`), and the tables were read with the window of commit 67bdcdc. The 5 uA rows ran from the decks of the CI run of commit d75981a, for 60 us or, where that held no late window, 66 us. Later commits left those decks as they were at 5 uA.
 
 | Corner | Load (uA) | Run | Sample | First mean (V) | Late mean (V) | First ripple (mV) | Late ripple (mV) | Late window from (us) | Agree |
 |---|---:|---|---:|---:|---:|---:|---:|---:|---|
-| tt | 0 | nominal | 0 | 4.0194 | 4.0192 | 67.8 | 67.4 | 65.9 | yes |
-| tt | 0 | highest | 1 | 4.0655 | 4.0654 | 65.2 | 65.2 | 65.4 | yes |
-| tt | 0 | lowest | 9 | 3.9807 | 3.9803 | 71.2 | 69.3 | 74.1 | yes |
+| tt | 0 | nominal | 0 | 4.0194 | 4.0192 | 67.9 | 67.4 | 56.5 | yes |
+| tt | 0 | highest | 1 | 4.0644 | 4.0656 | 63.8 | 65.2 | 56.4 | yes |
+| tt | 0 | lowest | 9 | 3.9819 | 3.9809 | 72.0 | 69.2 | 64.2 | yes |
 | tt | 5 | nominal | 0 | 4.0020 | 4.0016 | 71.6 | 71.4 | 51.8 | yes |
 | tt | 5 | highest | 1 | 4.0494 | 4.0472 | 67.1 | 69.1 | 51.8 | yes |
 | tt | 5 | lowest | 9 | 3.9660 | 3.9649 | 68.8 | 68.7 | 51.3 | yes |
-| ss_cold | 0 | nominal | 0 | 4.0016 | 4.0016 | 36.0 | 35.7 | 58.5 | yes |
-| ss_cold | 0 | highest | 1 | 4.0589 | 4.0601 | 32.7 | 33.0 | 54.9 | yes |
-| ss_cold | 0 | lowest | 9 | 3.9653 | 3.9651 | 38.0 | 37.4 | 67.6 | yes |
+| ss_cold | 0 | nominal | 0 | 4.0016 | 4.0017 | 36.3 | 35.7 | 52.6 | yes |
+| ss_cold | 0 | highest | 1 | 4.0589 | 4.0600 | 32.6 | 33.0 | 54.6 | yes |
+| ss_cold | 0 | lowest | 9 | 3.9660 | 3.9649 | 39.2 | 37.2 | 61.5 | yes |
 | ss_cold | 5 | nominal | 0 | 3.9856 | 3.9872 | 47.4 | 49.4 | 51.3 | yes |
 | ss_cold | 5 | highest | 1 | 4.0473 | 4.0483 | 43.5 | 43.2 | 51.3 | yes |
 | ss_cold | 5 | lowest | 9 | 3.9536 | 3.9533 | 56.8 | 56.7 | 51.7 | yes |
-| ff_hot | 0 | nominal | 0 | 4.0391 | 4.0388 | 104.7 | 104.7 | 73.4 | yes |
-| ff_hot | 0 | highest | 1 | 4.0738 | 4.0742 | 102.1 | 102.2 | 67.4 | yes |
-| ff_hot | 0 | lowest | 9 | no whole window starts 50 us after the first | | | | | no |
+| ff_hot | 0 | nominal | 0 | 4.0389 | 4.0389 | 104.7 | 104.1 | 61.2 | yes |
+| ff_hot | 0 | highest | 1 | 4.0743 | 4.0742 | 101.2 | 103.0 | 67.0 | yes |
+| ff_hot | 0 | lowest | 9 | 4.0084 | 4.0070 | 109.2 | 106.5 | 66.6 | yes |
 | ff_hot | 5 | nominal | 0 | 4.0224 | 4.0250 | 106.0 | 105.1 | 51.3 | yes |
 | ff_hot | 5 | highest | 1 | 4.0620 | 4.0607 | 99.4 | 99.0 | 51.6 | yes |
 | ff_hot | 5 | lowest | 2 | 3.9931 | 3.9924 | 127.1 | 118.0 | 51.4 | no |
 
-16 of the 18 runs agree, within 2.6 mV of mean and 2.0 mV of ripple. Two do not:
-
-- ff_hot, no load, sample 9, which trips lowest, held no whole window 50 us after its first even in 90 us, so it was not compared.
-- ff_hot, 5 uA, sample 2 agrees in its mean (0.7 mV) but its first window reads 9 mV more ripple than the late one. It is the run whose comparator decisions crossed furthest at the default tolerance (next section), and a wrongly passed cycle in the first window lifts its ripple.
+17 of the 18 runs agree, within 2.6 mV of mean and 2.8 mV of ripple. ff_hot, 5 uA, sample 2 agrees in its mean (0.7 mV) but its first window reads 9 mV more ripple than the late one. It is the run whose comparator decisions crossed furthest at the default tolerance (next section), and a wrongly passed cycle in the first window lifts its ripple. In the first reading of the no-load tables, with the window opened by any burst after 0.45 us, samples 1 at ss_cold and ff_hot did not agree, since the burst of the first decision opened the window (doc/failures.md).
 
 ### Comparator tolerance
 

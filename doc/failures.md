@@ -232,3 +232,7 @@ With ngspice's default sparse solver the clock_gen bench at tt gave 5.96 ns from
 ## First no-load period lifted by a high V1 preset
 
 The no-load window waited for the second ripple period that the loop starts, because the first read 2 to 3 mV more ripple and 1 to 2 mV more mean output (steady runs of the CI run of commit 5f687b0). V1 was preset 50 mV over the midpoint of VDD and VOUT, but after a long skip a burst finds it only about 20 mV over it (tt 2.92 V, ss_cold 2.83 V, ff_hot 3.02 V), so the first burst drew on a fuller V1. With V1 preset 20 mV over the midpoint, the first period that the loop starts read what the second had read before: at tt 4.0194 V, 67.9 mV and 3.568 uA against 4.0194 V, 67.8 mV and 3.56 uA, at ss_cold 4.0016 V, 36.3 mV and 3.029 uA against 4.0016 V, 36.0 mV and 3.03 uA, and at ff_hot 4.0389 V, 104.7 mV and 4.964 uA against 4.0391 V, 104.7 mV and 4.98 uA (`signoff sim` steady, no load, nominal, commit 2712deb). The window is now that first period, which cut the run at tt from 20.5 to 11.4 us of simulated time. The loaded runs keep their preset, since their 1 us of settling brings V1 to its level.
+
+## First decision's burst opened the no-load window at ss_cold
+
+With the no-load window at the first period that the loop starts, the long run of mismatch sample 1 at ss_cold, which trips above the 4.0 V preset, read 4.0518 V and 66.9 mV in its first window against 4.0600 V and 33.0 mV 54 us later, and sample 1 at ff_hot read 4.0615 V against 4.0742 V. At ss_cold the first decision pumps 0.51 us into the run, after the 0.45 us of settle that was meant to leave its burst out, so the window opened at that burst and held the climb from the preset. A burst start now bounds the no-load window only after at least 1 us of skipped cycles, counted from the start of the run for the first one, in the bench's counter and in the measurement alike. No regulated no-load period is shorter than 5 us, and the cycles of a climb are at most a few clock periods apart. The same long runs then read 4.0589 V and 32.6 mV at ss_cold and 4.0743 V and 101.2 mV at ff_hot in their first windows, and all nine no-load runs agreed (README, "Long runs").
