@@ -236,3 +236,7 @@ The no-load window waited for the second ripple period that the loop starts, bec
 ## First decision's burst opened the no-load window at ss_cold
 
 With the no-load window at the first period that the loop starts, the long run of mismatch sample 1 at ss_cold, which trips above the 4.0 V preset, read 4.0518 V and 66.9 mV in its first window against 4.0600 V and 33.0 mV 54 us later, and sample 1 at ff_hot read 4.0615 V against 4.0742 V. At ss_cold the first decision pumps 0.51 us into the run, after the 0.45 us of settle that was meant to leave its burst out, so the window opened at that burst and held the climb from the preset. A burst start now bounds the no-load window only after at least 1 us of skipped cycles, counted from the start of the run for the first one, in the bench's counter and in the measurement alike. No regulated no-load period is shorter than 5 us, and the cycles of a climb are at most a few clock periods apart. The same long runs then read 4.0589 V and 32.6 mV at ss_cold and 4.0743 V and 101.2 mV at ff_hot in their first windows, and all nine no-load runs agreed (README, "Long runs").
+
+## Sequence's no-load span held no whole period
+
+The first sequence deck with the load drawn from the start let the load fall 4.5 us after the last re-enable, just after a loaded burst. The output then stood near the top of its ripple and took 6.2 us to fall to its trip point, so the 10 us no-load span held only one burst start and the measurement refused it (`signoff sim` sequence at tt on a first version of the deck of commit d64c8b9). The load now falls 4.85 us after the re-enable, near the end of a loaded ripple period, the first no-load burst follows 0.6 us later, and the span holds a whole period with 1.2 us to spare.
