@@ -241,7 +241,7 @@ Review of the signed-off macro and of the hard-macro plan
 
 The macro signed off at commit c3b6cd3 was read again from its netlists, benches and waveforms,
 and the plan for the hard macro was read for faults between its steps. In these rows a run named
-"sign-off" is the `signoff run signoff/agrafe_pump.toml` of the CI run of commit d75981a with the
+"sign-off" is the `signoff run signoff/agrafe_pump.toml` of the CI run of commit 6fd632a with the
 four pump cells extracted, and the other runs name their commit. Cases R4.3 to R4.5, R4.11 and
 R4.12 concern blocks that are not drawn yet, and are covered when the divider, the pump core and
 the top level are drawn.
@@ -259,14 +259,16 @@ the top level are drawn.
      - The clean-clone CI took 36 to 45 minutes before the rest of the macro was drawn, against
        an aim of 30, and the 78 us sequence run took 617 s alone at the end of the rows.
      - serious
-     - No-load steady runs stop at a burst start counted by an observer in the bench, loaded
-       runs hold ten ripple periods, the sequence run starts its output at 3.0 V and stops at its
-       last burst start, and every simulation of the macro solves with KLU. Each lever was run
-       beside the deck of commit c3b6cd3 at tt (README, "Sign-off time").
-     - The CI run of commit d75981a: whole run 1464 s (24.4 minutes) on 8 cores, longest run
-       277 s (sequence), sum of run seconds 8111 s. The CI run of commit ab9c94b, with no deck
-       changed, took 2280 s, longest run 418 s, 12,943 s in all, so on the slower run the aim
-       is missed (README, "Sign-off time").
+     - No-load steady runs stop at a burst start counted by an observer in the bench, and their
+       window is the first period that the loop starts; loaded runs hold ten ripple periods; the
+       model bench's 5 uA run holds three; the supply levels last 5 us; the sequence run starts
+       its output at 3.0 V with the load drawn from the start and stops at its last burst start;
+       every simulation of the macro solves with KLU. Each lever was run beside the deck before
+       it (README, "Sign-off time").
+     - The CI run of commit 6fd632a: whole run 1358 s (22.6 minutes) on 8 cores, longest run
+       264 s (sequence), sum of run seconds 7861 s. With no deck changed this machine's sum of
+       run seconds varied by 1.6 times between the CI runs of commits d75981a and ab9c94b, and
+       the slower one missed the aim (README, "Sign-off time").
    * - R4.2
      - A one-period window that opens at a fixed preset reads about half of a sample's offset,
        and the 5 uA window drifted upward as the comparator's kick relaxed through the divider.
@@ -365,10 +367,11 @@ the top level are drawn.
      - serious
      - scripts/bench_times.py times every run folder from its first input to its last log and
        prints the sum of all runs; the model bench prints the time of each of its decks.
-     - The CI run of commit d75981a lists model with three runs, flow and logic with one each.
+     - The CI run of commit 6fd632a lists model with three runs, flow and logic with one each.
    * - R4.14
      - A split sequence run would leave the locked main-function row judging one part.
      - serious
-     - The sequence stays one deck: enable, the load step up and back, the 2 us disable that
-       starts on a skipped cycle, the 10 us disable and both re-enables, in 45 us.
-     - Row function_typical in the sign-off, five windows; the sequence run took 277 s.
+     - The sequence stays one deck: enable, the 2 us disable that starts on a skipped cycle, the
+       10 us disable, both re-enables, and the load step down and up again, in 37 us.
+     - Row function_typical in the CI run of commit 6fd632a, five windows from 3.994 to
+       4.018 V; the sequence run took 264 s.

@@ -36,28 +36,28 @@ EN must be held low while VDD ramps and until VREF is valid. The macro has no po
 
 ## Results
 
-Every figure in this table comes from the CI run of commit d75981a on 2026-12-24 (`signoff run signoff/agrafe_pump.toml` on a clean clone, SIGNOFF PASS). pump_stage, gate_boost, pgate_boost and well_boost are simulated from their extracted layouts (capacitance only), the clock driver, comparator, divider and logic from their SPICE netlists with estimated wire loads, and the kit's vertical PNP and NPN sit at every drain of the pump. The netlist column is signoff's own label, which reads schematic while any block of the run stays schematic; the four pump cells are extracted in every row. A mean-output range is the 3-sigma span about the mean of the nominal run and the ten mismatch samples, other ranges are the least and greatest value, and the model rows come from the model bench of the same run.
+Every figure in this table comes from the CI run of commit 6fd632a on 2026-12-24 (`signoff run signoff/agrafe_pump.toml` on a clean clone, SIGNOFF PASS). pump_stage, gate_boost, pgate_boost and well_boost are simulated from their extracted layouts (capacitance only), the clock driver, comparator, divider and logic from their SPICE netlists with estimated wire loads, and the kit's vertical PNP and NPN sit at every drain of the pump. The netlist column is signoff's own label, which reads schematic while any block of the run stays schematic; the four pump cells are extracted in every row. A mean-output range is the 3-sigma span about the mean of the nominal run and the ten mismatch samples, other ranges are the least and greatest value, and the model rows come from the model bench of the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Margin | Netlist |
 |---|---|---|---|---|---|---|
-| Mean output voltage, 0 to 5 uA, with mismatch | 3.8 to 4.2 V | 3.923 to 4.113 | 3.898 to 4.103 | 3.953 to 4.111 | 0.0875 V | schematic |
-| Output ripple peak to peak, 0 to 5 uA | <= 150 mV | 67.77 to 71.71 | 35.33 to 47.38 | 104.7 to 109.3 | 40.7 mV | schematic |
-| Power conversion efficiency at 5 uA | >= 35 % | 53.47 | 56.1 | 45.59 | 10.6 % | schematic |
-| Supply current with no load, regulating | <= 6 uA | 3.559 | | | 2.44 uA | schematic |
+| Mean output voltage, 0 to 5 uA, with mismatch | 3.8 to 4.2 V | 3.923 to 4.11 | 3.898 to 4.102 | 3.954 to 4.111 | 0.0892 V | schematic |
+| Output ripple peak to peak, 0 to 5 uA | <= 150 mV | 67.92 to 71.71 | 36.3 to 47.38 | 104.7 to 109.3 | 40.7 mV | schematic |
+| Power conversion efficiency at 5 uA | >= 35 % | 53.48 | 56.09 | 45.59 | 10.6 % | schematic |
+| Supply current with no load, regulating | <= 6 uA | 3.566 | | | 2.43 uA | schematic |
 | Enable to the first skipped clock cycle at 5 uA | <= 12 us | 3.605 | 5.506 | 2.705 | 6.49 us | schematic |
 | Reverse charge through the main switches, share of forward charge per cycle, pumping every cycle at 5 uA | <= 2 % | 1.27 | | | 0.73 % | schematic |
 | Output divider current at 4.2 V | <= 0.5 uA | 0.3372 | 0.2641 | 0.4396 | 0.0604 uA | schematic |
 | Whole circuit from enable regulates at 5 uA, every corner | 3.8 to 4.2 V | 4.002 | 3.984 | 4.026 | 0.174 V | schematic |
-| Whole circuit through enable, load steps, disable and re-enable, mean output in each steady window | 3.8 to 4.2 V | 3.999 to 4.017 | | | 0.183 V | schematic |
-| Behavioural model against the transistors, mean output at 5 uA | <= 3 % | 0.324 | 0.1921 | 0.3321 | 2.67 % | schematic |
+| Whole circuit through enable, load steps, disable and re-enable, mean output in each steady window | 3.8 to 4.2 V | 3.994 to 4.018 | | | 0.182 V | schematic |
+| Behavioural model against the transistors, mean output at 5 uA | <= 3 % | 0.3524 | 0.2485 | 0.3075 | 2.65 % | schematic |
 | Failures of the self-checking logic bench around the model | <= 0 | 0 | | | 0 | configured |
 | Unknown outputs after reset in Icarus | <= 0 | 0 | | | 0 | configured |
 | Worst setup slack of the routed logic at the slow and fast corners, 5% derate | >= 0 ns | 28.34 | | | 28.3 ns | configured |
 | Worst hold slack of the routed logic at the slow and fast corners, 5% derate | >= 0 ns | 0.17 | | | 0.17 ns | configured |
 | Routing violations of the logic | <= 0 | 0 | | | 0 | configured |
-| Power conversion efficiency at 5 uA, typical (stretch) | >= 50 % | 53.47 | | | 3.47 % | schematic |
-| Mean output in each steady window of a supply step up by 0.36 V and back, at 5 uA | 3.8 to 4.2 V | | 3.981 to 4.021 | | 0.179 V | schematic |
-| Output when READY rises after enable and after each re-enable | >= 3.8 V | 4.007 to 4.034 | | | 0.207 V | schematic |
+| Power conversion efficiency at 5 uA, typical (stretch) | >= 50 % | 53.48 | | | 3.48 % | schematic |
+| Mean output in each steady window of a supply step up by 0.36 V and back, at 5 uA | 3.8 to 4.2 V | | 3.978 to 4.018 | | 0.178 V | schematic |
+| Output when READY rises after enable and after each re-enable | >= 3.8 V | 4.012 to 4.039 | | | 0.212 V | schematic |
 | Level of a phase that must have finished falling when the next edge starts | <= 10 % | 0.3751 | 0.3274 | 2.578 | 7.42 % | schematic |
 | Level of a phase that must have finished rising when the next edge starts | >= 90 % | 99.65 | 99.6 | 99.67 | 9.6 % | schematic |
 | CLKP rising to the last edge of the sequence | <= 14 ns | 4.721 | 7.571 | 3.736 | 6.43 ns | schematic |
@@ -67,7 +67,7 @@ Every figure in this table comes from the CI run of commit d75981a on 2026-12-24
 | READY rises after enable with VREF at 0 V, 5 uA | <= 0 | 0 | 0 | 0 | 0 | schematic |
 | Behavioural model with parameters from the block benches, mean output at 5 uA | 3.8 to 4.2 V | 3.989 | 3.978 | 4.009 | 0.178 V | schematic |
 
-The steady runs start with every node of the pump core where a burst leaves it, VOUT at 4.0 V and FB 4 mV below the divider's ratio, where the comparator's kick leaves it once the comparator clocks. An observer in the bench counts the burst starts and stops the run at the last one that the window needs. With no load the window is one ripple period, the first that the loop starts, and V1 starts 20 mV over the midpoint of VDD and VOUT, where a burst finds it after a long skip. A burst start bounds that window only after at least 1 us of skipped cycles, so that the burst of the first decision and the climb of a sample that trips above the preset are left out and such a sample is read in full (review cases R4.2 and R4.10). With a load it holds ten ripple periods from 1 us on. Each regulating steady run also prints decision_overlap_mv, the highest FB - VREF at which the comparator passed a pump cycle less the lowest at which it skipped one; in that run it was at most 6.3 mV (ff_hot, 5 uA, mismatch sample 2). Compared with the sign-off of commit c2cc3c9, the upper end of the mean output rose by up to 20 mV, since the samples that trip high are now read in full, and the efficiency at tt fell from 54.7 to 53.5% over the shorter window.
+The steady runs start with every node of the pump core where a burst leaves it, VOUT at 4.0 V and FB 4 mV below the divider's ratio, where the comparator's kick leaves it once the comparator clocks. An observer in the bench counts the burst starts and stops the run at the last one that the window needs. With no load the window is one ripple period, the first that the loop starts, and V1 starts 20 mV over the midpoint of VDD and VOUT, where a burst finds it after a long skip. A burst start bounds that window only after at least 1 us of skipped cycles, so that the burst of the first decision and the climb of a sample that trips above the preset are left out and such a sample is read in full (review cases R4.2 and R4.10). With a load it holds ten ripple periods from 1 us on. Each regulating steady run also prints decision_overlap_mv, the highest FB - VREF at which the comparator passed a pump cycle less the lowest at which it skipped one; in that run it was at most 7.0 mV (ff_hot, 5 uA, mismatch sample 2). Compared with the sign-off of commit c2cc3c9, the upper end of the mean output rose by up to 20 mV, since the samples that trip high are now read in full, and the efficiency at tt fell from 54.7 to 53.5% over the shorter window.
 
 The clock-driver figures at tt moved when the sign-off took the KLU solver: CLKP rising to the last edge read 5.96 ns with ngspice's sparse solver and 4.72 ns with KLU, and the sparse figure moved to 5.40 ns at reltol 1e-4 while KLU's stayed at 4.72 ns, so the sparse solution at tt was the inexact one (doc/failures.md).
 
@@ -75,25 +75,27 @@ The rows, the analog sign-offs of the drawn cells and the planted faults are in 
 
 ### Sign-off time
 
-In the CI run of commit d75981a on 8 cores the whole `.ci/run` took 1464 s (24.4 minutes), of which the whole-macro sign-off took 1390 s with its three planted faults. The same run on commit ab9c94b, whose changes since d75981a touch only documents, the long-run script and one test, took 2280 s (38 minutes) on the same machine, with the sequence run at 418 s, the longest steady run at 312 s and 12,943 s of runs in all. So the sum of run seconds rose by 1.6 times with no change to any deck, and this machine's speed varies by that much between runs. On the slower run the aim of 25 minutes is missed by 13 minutes and the 400 s limit for one run by 18 s. The sequence run is then the first to cut further. `scripts/bench_times.py` times every run folder from its first input to its last log, command benches included, and the model bench prints the time of each of its decks (at tt: steady 67 s, trip 16 s, quiescent 15 s, pump core 16 s).
+In the CI run of commit 6fd632a on 8 cores the whole `.ci/run` took 1358 s (22.6 minutes), of which the whole-macro sign-off took 1264 s, its rows 1047 s and its three planted faults 216 s. The longest run was the sequence, 264 s, and the runs took 7861 s in all. `scripts/bench_times.py` times every run folder from its first input to its last log, command benches included, and the model bench prints the time of each of its decks (at tt: steady 29 s, trip 20 s, quiescent 16 s, pump core 18 s).
 
 | Bench | Runs | Total s | Longest s |
 |---|---:|---:|---:|
-| steady | 69 | 6426 | 187 |
-| startup | 3 | 405 | 151 |
-| model | 3 | 328 | 116 |
-| sequence | 1 | 277 | 277 |
-| supply_step | 1 | 239 | 239 |
-| comparator | 3 | 219 | 75 |
-| no_reference | 3 | 87 | 32 |
-| flow | 1 | 57 | 57 |
-| clock_gen | 3 | 49 | 17 |
-| reversion | 1 | 20 | 20 |
-| divider | 3 | 4 | 1 |
+| steady | 69 | 6220 | 173 |
+| startup | 3 | 467 | 174 |
+| sequence | 1 | 264 | 264 |
+| model | 3 | 254 | 86 |
+| comparator | 3 | 247 | 85 |
+| supply_step | 1 | 171 | 171 |
+| no_reference | 3 | 93 | 33 |
+| flow | 1 | 59 | 59 |
+| clock_gen | 3 | 57 | 20 |
+| reversion | 1 | 22 | 22 |
+| divider | 3 | 5 | 2 |
 | logic | 1 | 1 | 1 |
-| all runs | 92 | 8111 | 277 |
+| all runs | 92 | 7861 | 264 |
 
-Each lever was run beside the deck of commit c3b6cd3, one bench at one corner on this machine (CPU seconds of one ngspice run):
+This machine's speed varies between runs: with no deck changed, the sum of run seconds was 8111 s in the CI run of commit d75981a (whole run 1464 s) and 12,943 s in that of commit ab9c94b (2280 s, sequence 418 s). The CI run of commit 67bdcdc, with every lever below but the last, took 1529 s, and its 45 us sequence run took 400 s, the last 66 s of it alone at the end of the rows. The runs start in the order of the rows that first name their bench, so the sequence starts after every steady and start-up run.
+
+Each lever was run beside the deck before it, one bench at one corner on this machine (CPU seconds of one ngspice run, or the wall time of a run in a CI run where the row says so):
 
 | Lever | Run | Before | After | Figures |
 |---|---|---:|---:|---|
@@ -101,12 +103,16 @@ Each lever was run beside the deck of commit c3b6cd3, one bench at one corner on
 | no-load run stopped at its third burst start, window the second period | steady, tt, no load | 266 s (32 us) | 122 s (about 19 us) | see "Long runs" |
 | loaded run stopped at its eleventh burst start, ten periods from 1 us | steady, tt, 5 uA | about 100 s (10 us) | 56 s (6.5 us) | see "Long runs" |
 | sequence from 3.0 V, windows of whole ripple periods, stopped at its last burst start, seven vectors saved | sequence, tt | 615 s (78 us) | 277 s (45 us) | five windows 3.999 to 4.017 V against 4.000 to 4.020 V |
+| no-load window the first period that the loop starts, V1 preset 20 mV over the midpoint | steady, tt, no load, decks of the CI run of 5f687b0 and of commit 2712deb, run at once | 135 s (20.5 us) | 70 s (11.4 us) | VOUT 4.0194 V in both, ripple 67.8 and 67.9 mV |
+| the model bench's 5 uA run stopped after three ripple periods | model, tt, steady deck, CI runs of 5f687b0 and 67bdcdc | 75 s | 45 s | vout_error_pct 0.324 and 0.352% |
+| supply levels of 5 us in place of 9 | supply_step, ss_cold, 5 uA, CI run of 5f687b0 and `signoff sim` on 3a9acc8 | 320 s (29 us) | 166 s (17 us) | windows 3.978 to 4.018 V against 3.981 to 4.021 V |
+| sequence with the load drawn from the start, down for one no-load period and up again | sequence, tt, decks of commits 67bdcdc and d64c8b9, run at once | 383 s (45 us) | 305 s (37 us) | five windows 3.994 to 4.018 V against 3.999 to 4.017 V |
 
-The after column of the steady rows and the sequence is the wall time of the run in the CI run of commit d75981a, with eight runs at once. A loaded window of three periods was tried first and scattered the efficiency by 6 points (doc/failures.md).
+The after column of the first three steady and sequence rows is the wall time of the run in the CI run of commit d75981a, with eight runs at once. A loaded window of three periods was tried first and scattered the efficiency by 6 points (doc/failures.md).
 
 ### Long runs
 
-`make long-runs` reruns each corner at no load and 5 uA from the decks of a sign-off, nominal and the mismatch samples of highest and lowest mean output, with the burst count lifted so that each run goes on for 90 us (no load) or 66 us (5 uA). Each row compares the bench's own window (one ripple period with no load, ten with 5 uA) with the window of the same length that starts at least 50 us after it, and agrees when mean and ripple are each within 3 mV. The no-load rows ran from the decks of the CI run of commit 5f687b0 with the V1 preset of commit 2712deb (`python3 scripts/rerun_steady.py long --load 0`), and the tables were read with the window of commit 67bdcdc. The 5 uA rows ran from the decks of the CI run of commit d75981a, for 60 us or, where that held no late window, 66 us. Later commits left those decks as they were at 5 uA.
+`make long-runs` reruns each corner at no load and 5 uA from the decks of a sign-off, nominal and the mismatch samples of highest and lowest mean output, with the burst count lifted so that each run goes on for 90 us (no load) or 66 us (5 uA). Each row compares the bench's own window (one ripple period with no load, ten with 5 uA) with the window of the same length that starts at least 50 us after it, and agrees when mean and ripple are each within 3 mV. The no-load rows ran from the decks of the CI run of commit 5f687b0 with the V1 preset of commit 2712deb (`python3 scripts/rerun_steady.py long --load 0`), and the tables were read with the window of commit 67bdcdc. The 5 uA rows ran from the decks of the CI run of commit d75981a, for 60 us or, where that held no late window, 66 us. Later commits changed those decks at 5 uA only in the expression of the burst counter's timer. In the CI run of commit 6fd632a that moved the nominal tt figures by round-off (0.01 mV of mean output), and ff_hot sample 2, whose decisions cross at the default tolerance, by 3.2 mV of mean and 0.8 mV of ripple.
 
 | Corner | Load (uA) | Run | Sample | First mean (V) | Late mean (V) | First ripple (mV) | Late ripple (mV) | Late window from (us) | Agree |
 |---|---:|---|---:|---:|---:|---:|---:|---:|---|
@@ -325,7 +331,7 @@ The logic bench and the reset test on their own, in build/logic:
 
     make logic
 
-The project needs `signoff`, the sign-off tool installed on this kind of machine, besides ngspice, Yosys, Icarus Verilog and the sky130A PDK under `$PDK_ROOT`. `signoff run signoff/agrafe_pump.toml` runs every bench at the typical, slow-cold and fast-hot corners, with mismatch where the specification asks for it, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints with the project's own open items. `.ci/run` builds everything, runs the tests and the sign-off, prints the runs, total and longest seconds of each bench and the sum of all runs, and the time of the whole run (1464 s in the CI run of commit d75981a on 8 cores).
+The project needs `signoff`, the sign-off tool installed on this kind of machine, besides ngspice, Yosys, Icarus Verilog and the sky130A PDK under `$PDK_ROOT`. `signoff run signoff/agrafe_pump.toml` runs every bench at the typical, slow-cold and fast-hot corners, with mismatch where the specification asks for it, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints with the project's own open items. `.ci/run` builds everything, runs the tests and the sign-off, prints the runs, total and longest seconds of each bench and the sum of all runs, and the time of the whole run (1358 s in the CI run of commit 6fd632a on 8 cores).
 
 ## Layout of the repository
 

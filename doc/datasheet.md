@@ -49,28 +49,28 @@ agrafe-pump is a regulated 4.0 V charge pump hard macro on SKY130 for microamp b
 
 ## Performance
 
-Every row of the specification and of the project at every corner, from the CI run of commit d75981a (`signoff run signoff/agrafe_pump.toml` on a clean clone, SIGNOFF PASS). The four pump cells are extracted from their layouts, and the margin is the distance of the worst value to its limit.
+Every row of the specification and of the project at every corner, from the CI run of commit 6fd632a (`signoff run signoff/agrafe_pump.toml` on a clean clone, SIGNOFF PASS). The four pump cells are extracted from their layouts, and the margin is the distance of the worst value to its limit.
 
 | Row | Limit | tt | ss_cold | ff_hot | Margin | Netlist |
 |---|---|---|---|---|---|---|
-| Mean output voltage, 0 to 5 uA, with mismatch | 3.8 to 4.2 V | 3.923 to 4.113 | 3.898 to 4.103 | 3.953 to 4.111 | 0.0875 V | schematic |
-| Output ripple peak to peak, 0 to 5 uA | <= 150 mV | 67.77 to 71.71 | 35.33 to 47.38 | 104.7 to 109.3 | 40.7 mV | schematic |
-| Power conversion efficiency at 5 uA | >= 35 % | 53.47 | 56.1 | 45.59 | 10.6 % | schematic |
-| Supply current with no load, regulating | <= 6 uA | 3.559 | | | 2.44 uA | schematic |
+| Mean output voltage, 0 to 5 uA, with mismatch | 3.8 to 4.2 V | 3.923 to 4.11 | 3.898 to 4.102 | 3.954 to 4.111 | 0.0892 V | schematic |
+| Output ripple peak to peak, 0 to 5 uA | <= 150 mV | 67.92 to 71.71 | 36.3 to 47.38 | 104.7 to 109.3 | 40.7 mV | schematic |
+| Power conversion efficiency at 5 uA | >= 35 % | 53.48 | 56.09 | 45.59 | 10.6 % | schematic |
+| Supply current with no load, regulating | <= 6 uA | 3.566 | | | 2.43 uA | schematic |
 | Enable to the first skipped clock cycle at 5 uA | <= 12 us | 3.605 | 5.506 | 2.705 | 6.49 us | schematic |
 | Reverse charge through the main switches, share of forward charge per cycle, pumping every cycle at 5 uA | <= 2 % | 1.27 | | | 0.73 % | schematic |
 | Output divider current at 4.2 V | <= 0.5 uA | 0.3372 | 0.2641 | 0.4396 | 0.0604 uA | schematic |
 | Whole circuit from enable regulates at 5 uA, every corner | 3.8 to 4.2 V | 4.002 | 3.984 | 4.026 | 0.174 V | schematic |
-| Whole circuit through enable, load steps, disable and re-enable, mean output in each steady window | 3.8 to 4.2 V | 3.999 to 4.017 | | | 0.183 V | schematic |
-| Behavioural model against the transistors, mean output at 5 uA | <= 3 % | 0.324 | 0.1921 | 0.3321 | 2.67 % | schematic |
+| Whole circuit through enable, load steps, disable and re-enable, mean output in each steady window | 3.8 to 4.2 V | 3.994 to 4.018 | | | 0.182 V | schematic |
+| Behavioural model against the transistors, mean output at 5 uA | <= 3 % | 0.3524 | 0.2485 | 0.3075 | 2.65 % | schematic |
 | Failures of the self-checking logic bench around the model | <= 0 | 0 | | | 0 | configured |
 | Unknown outputs after reset in Icarus | <= 0 | 0 | | | 0 | configured |
 | Worst setup slack of the routed logic at the slow and fast corners, 5% derate | >= 0 ns | 28.34 | | | 28.3 ns | configured |
 | Worst hold slack of the routed logic at the slow and fast corners, 5% derate | >= 0 ns | 0.17 | | | 0.17 ns | configured |
 | Routing violations of the logic | <= 0 | 0 | | | 0 | configured |
-| Power conversion efficiency at 5 uA, typical (stretch) | >= 50 % | 53.47 | | | 3.47 % | schematic |
-| Mean output in each steady window of a supply step up by 0.36 V and back, at 5 uA | 3.8 to 4.2 V | | 3.981 to 4.021 | | 0.179 V | schematic |
-| Output when READY rises after enable and after each re-enable | >= 3.8 V | 4.007 to 4.034 | | | 0.207 V | schematic |
+| Power conversion efficiency at 5 uA, typical (stretch) | >= 50 % | 53.48 | | | 3.48 % | schematic |
+| Mean output in each steady window of a supply step up by 0.36 V and back, at 5 uA | 3.8 to 4.2 V | | 3.978 to 4.018 | | 0.178 V | schematic |
+| Output when READY rises after enable and after each re-enable | >= 3.8 V | 4.012 to 4.039 | | | 0.212 V | schematic |
 | Level of a phase that must have finished falling when the next edge starts | <= 10 % | 0.3751 | 0.3274 | 2.578 | 7.42 % | schematic |
 | Level of a phase that must have finished rising when the next edge starts | >= 90 % | 99.65 | 99.6 | 99.67 | 9.6 % | schematic |
 | CLKP rising to the last edge of the sequence | <= 14 ns | 4.721 | 7.571 | 3.736 | 6.43 ns | schematic |
@@ -110,7 +110,7 @@ No-load supply current over whole ripple periods, from `make idle-share` on comm
 
 ## Parasitic bipolars and device voltages
 
-The kit's vertical PNP sits at every p+ drain of the pump and its NPN at every n+ drain, in every bench. In the 69 steady runs of the CI run of commit d75981a (0, 2.5 and 5 uA, every corner and mismatch sample) the PNPs inject at most 0.050% of the current delivered to the output (ss_cold, no load, sample 6), a PMOS drain rises at most 0.20 V above its well rail, the first lift after a skip included, and a flying node drops at most 0.73 V below its p-well, where the NPN recharges it from the stage input. Sign-offs before commit d75981a printed this share with the opposite sign (doc/failures.md).
+The kit's vertical PNP sits at every p+ drain of the pump and its NPN at every n+ drain, in every bench. In the 69 steady runs of the CI run of commit 6fd632a (0, 2.5 and 5 uA, every corner and mismatch sample) the PNPs inject at most 0.053% of the current delivered to the output (ff_hot, no load, sample 5), a PMOS drain rises at most 0.20 V above its well rail, the first lift after a skip included, and a flying node drops at most 0.74 V below its p-well, where the NPN recharges it from the stage input. Sign-offs before commit d75981a printed this share with the opposite sign (doc/failures.md).
 
 At the first pump edge after a disable the flying, PMOS-gate and well_boost nodes lift before their well rail can follow, and a PMOS drain stands 0.92 V over its rail at tt, 0.97 V at ss_cold and 0.78 V at ff_hot for a few nanoseconds. The PNPs then send 0.51, 0.54 and 0.46 pC into the substrate from EN to READY (start-up bench of the same run). After READY no drain rises more than 0.19 V over its rail. During start-up a flying node also stands up to 0.92 V under its p-well at tt, where the NPN recharges it from the deep n-well (`signoff sim` start-up bench, commit 5f687b0). This first-lift bias is open (signoff/pending, first_lift_bias): rails held at VDD while disabled, a kick capacitor on each rail and a soft start of the phases were tried and did not bring it within 0.6 V (doc/failures.md).
 
@@ -129,7 +129,7 @@ While EN is low the clock of every flop and latch of pulse_skip is gated off. Fr
 | tt | 0.233 | 0.002 |
 | ff_hot | 1.052 | 0.554 |
 
-With the output just regulated at 4 V, the sequence bench read 0.51 uA over the 2 us disable and 0.38 uA over the 10 us disable at tt, CLK running (CI run of commit d75981a).
+With the output just regulated at 4 V, the sequence bench read 0.51 uA over the 2 us disable and 0.37 uA over the 10 us disable at tt, CLK running (CI run of commit 6fd632a).
 
 ## Reversion
 
@@ -137,7 +137,7 @@ The reverse share of 1.27% at tt is the worst main switch lead. About 0.3 to 0.4
 
 ## Plots
 
-The plots are drawn by `make datasheet-plots` (scripts/datasheet_plots.py) from the sign-off run folder of the CI run of commit d75981a, at tt.
+The plots are drawn by `make datasheet-plots` (scripts/datasheet_plots.py) from the sign-off run folder of the CI run of commit 6fd632a, at tt.
 
 ![VOUT and supply current over load](datasheet_load.png)
 
