@@ -21,7 +21,7 @@ FULL_LOAD = 5e-6
 # The steady bench at 5 uA ends at its fourth burst start, three ripple periods in place of its
 # own ten. In the 33 runs at 5 uA of the sign-off of commit 5f687b0 the mean of the first three
 # periods lay within 2.3 mV of the ten-period mean in the nominal runs and within 8.7 mV in every
-# run, against the 3% of the model row, and it took under half the time.
+# run, against the 3% of the model row, and the run took 40% less time.
 STEADY_STARTS = 4
 CYCLES = 4000
 SETTLE_CYCLES = 500
