@@ -107,6 +107,16 @@ def burst_starts(edges, period, gap=0.0, origin=-math.inf):
             if edge - (edges[index - 1] if index else origin) > least]
 
 
+def starts_between(time, clock, pump_clock, level, after, stop=None, gap=0.0):
+    """Burst starts in [after, stop], each after more than gap without a pump edge, the first
+    counted from the start of the record, with the pump edges and the clock period."""
+    stop = time[-1] if stop is None else stop
+    period = clock_period(time, clock, level)
+    edges = crossings(time, pump_clock, level)
+    starts = [edge for edge in burst_starts(edges, period, gap, time[0]) if after <= edge <= stop]
+    return starts, edges, period
+
+
 def ripple_window(time, clock, pump_clock, level, after, stop=None, skip=0, gap=0.0):
     """Whole ripple periods between the first and the last burst start in [after, stop].
 
@@ -116,9 +126,8 @@ def ripple_window(time, clock, pump_clock, level, after, stop=None, skip=0, gap=
     and regulating is False.
     """
     stop = time[-1] if stop is None else stop
-    period = clock_period(time, clock, level)
-    edges = crossings(time, pump_clock, level)
-    starts = [edge for edge in burst_starts(edges, period, gap, time[0]) if after <= edge <= stop][skip:]
+    starts, edges, period = starts_between(time, clock, pump_clock, level, after, stop, gap)
+    starts = starts[skip:]
     if len(starts) >= 2:
         return starts[0], starts[-1], len(starts) - 1, True
     inside = [edge for edge in edges if after <= edge <= stop]

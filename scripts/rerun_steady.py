@@ -11,9 +11,8 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
-from measure import (CLOCK_LEVEL_SHARE, MeasureError, burst_starts, clock_period,  # noqa: E402
-                     column, crossings, extremes_between, mean_between, read_table, steady,
-                     steady_gap, steady_settle)
+from measure import (CLOCK_LEVEL_SHARE, MeasureError, column, extremes_between,  # noqa: E402
+                     mean_between, read_table, starts_between, steady, steady_gap, steady_settle)
 
 SIGNOFF = os.path.join("build", "signoff", "agrafe_pump")
 OUT = os.path.join("build", "rerun")
@@ -146,12 +145,8 @@ def window(table, vdd, first, last):
 def early_and_late(table, vdd, load, later=LATER):
     """The bench's window (one ripple period from settle with no load, ten with a load) and
     the same number of periods from the first burst start at least later after it."""
-    time = column(table, "time")
-    level = CLOCK_LEVEL_SHARE * vdd
-    period = clock_period(time, column(table, "clk"), level)
-    starts = [edge for edge in burst_starts(crossings(time, column(table, "clkp"), level), period,
-                                            steady_gap(load), time[0])
-              if edge >= steady_settle(load)]
+    starts, _, _ = starts_between(column(table, "time"), column(table, "clk"), column(table, "clkp"),
+                                  CLOCK_LEVEL_SHARE * vdd, steady_settle(load), gap=steady_gap(load))
     periods = 1 if load == 0 else 10
     if len(starts) < periods + 1:
         raise MeasureError("the run holds no whole window")
