@@ -375,3 +375,9 @@ the top level are drawn.
        10 us disable, both re-enables, and the load step down and up again, in 37 us.
      - Row function_typical in the CI run of commit 6fd632a, five windows from 3.994 to
        4.018 V; the sequence run took 264 s.
+   * - R4.15
+     - pulse_skip's kit cell netlists carry no junctions or wiring, so every supply-current and
+       efficiency figure reads low.
+     - minor
+     - None yet. The README and datasheet say so and give the stretch as not met.
+     - No project bench measures it.

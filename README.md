@@ -36,7 +36,7 @@ EN must be held low while VDD ramps and until VREF is valid. The macro has no po
 
 ## Results
 
-Every figure in this table comes from the CI run of commit 6fd632a on 2026-12-24 (`signoff run signoff/agrafe_pump.toml` on a clean clone, SIGNOFF PASS). pump_stage, gate_boost, pgate_boost and well_boost are simulated from their extracted layouts (capacitance only), the clock driver, comparator, divider and logic from their SPICE netlists with estimated wire loads, and the kit's vertical PNP and NPN sit at every drain of the pump. The netlist column is signoff's own label, which reads schematic while any block of the run stays schematic; the four pump cells are extracted in every row. A mean-output range is the 3-sigma span about the mean of the nominal run and the ten mismatch samples, other ranges are the least and greatest value, and the model rows come from the model bench of the same run.
+Every figure in this table comes from the CI run of commit 6fd632a on 2026-12-24 (`signoff run signoff/agrafe_pump.toml` on a clean clone, SIGNOFF PASS). pump_stage, gate_boost, pgate_boost and well_boost are simulated from their extracted layouts (capacitance only), the clock driver, comparator and divider from their SPICE netlists with estimated wire loads, and pulse_skip from the kit's cell netlists, which carry no junction areas and no wiring. Its supply current therefore reads low, and so does every supply-current and efficiency figure here. The kit's vertical PNP and NPN sit at every drain of the pump. The netlist column is signoff's own label, which reads schematic while any block of the run stays schematic; the four pump cells are extracted in every row. A mean-output range is the 3-sigma span about the mean of the nominal run and the ten mismatch samples, other ranges are the least and greatest value, and the model rows come from the model bench of the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Margin | Netlist |
 |---|---|---|---|---|---|---|
@@ -55,7 +55,7 @@ Every figure in this table comes from the CI run of commit 6fd632a on 2026-12-24
 | Worst setup slack of the routed logic at the slow and fast corners, 5% derate | >= 0 ns | 28.34 | | | 28.3 ns | configured |
 | Worst hold slack of the routed logic at the slow and fast corners, 5% derate | >= 0 ns | 0.17 | | | 0.17 ns | configured |
 | Routing violations of the logic | <= 0 | 0 | | | 0 | configured |
-| Power conversion efficiency at 5 uA, typical (stretch) | >= 50 % | 53.48 | | | 3.48 % | schematic |
+| Power conversion efficiency at 5 uA, typical (stretch) | >= 50 % | 53.48 | | | not met | schematic |
 | Mean output in each steady window of a supply step up by 0.36 V and back, at 5 uA | 3.8 to 4.2 V | | 3.978 to 4.018 | | 0.178 V | schematic |
 | Output when READY rises after enable and after each re-enable | >= 3.8 V | 4.012 to 4.039 | | | 0.212 V | schematic |
 | Level of a phase that must have finished falling when the next edge starts | <= 10 % | 0.3751 | 0.3274 | 2.578 | 7.42 % | schematic |
@@ -66,6 +66,8 @@ Every figure in this table comes from the CI run of commit 6fd632a on 2026-12-24
 | Pump edges after enable with VREF at 0 V, 5 uA | <= 0 | 0 | 0 | 0 | 0 | schematic |
 | READY rises after enable with VREF at 0 V, 5 uA | <= 0 | 0 | 0 | 0 | 0 | schematic |
 | Behavioural model with parameters from the block benches, mean output at 5 uA | 3.8 to 4.2 V | 3.989 | 3.978 | 4.009 | 0.178 V | schematic |
+
+With the junctions and wiring of pulse_skip's cells, the typical efficiency at 5 uA is below 50 %, so the stretch is not met.
 
 The steady runs start with every node of the pump core where a burst leaves it, VOUT at 4.0 V and FB 4 mV below the divider's ratio, where the comparator's kick leaves it once the comparator clocks. An observer in the bench counts the burst starts and stops the run at the last one that the window needs. With no load the window is one ripple period, the first that the loop starts, and V1 starts 20 mV over the midpoint of VDD and VOUT, where a burst finds it after a long skip. A burst start bounds that window only after at least 1 us of skipped cycles, so that the burst of the first decision and the climb of a sample that trips above the preset are left out and such a sample is read in full (review cases R4.2 and R4.10). With a load it holds ten ripple periods from 1 us on. Each regulating steady run also prints decision_overlap_mv, the highest FB - VREF at which the comparator passed a pump cycle less the lowest at which it skipped one; in that run it was at most 7.0 mV (ff_hot, 5 uA, mismatch sample 2). Compared with the sign-off of commit c2cc3c9, the upper end of the mean output rose by up to 20 mV, since the samples that trip high are now read in full, and the efficiency at tt fell from 54.7 to 53.5% over the shorter window.
 
@@ -152,7 +154,7 @@ At 1e-4 no decision crosses, and at 1e-3 a wrongly passed cycle adds a whole pum
 
 ### Supply current by block
 
-No-load supply current of each block over whole ripple periods, from `make idle-share` on commit 0cfb1cf (schematic with the parasitic bipolars). The blocks add up to the whole macro's supply current in the same run. The clock driver drew 5.96 uA at ff_hot before its resting PMOS were made hvt and its detector PMOS longer (review case R3.2).
+No-load supply current of each block over whole ripple periods, from `make idle-share` on commit 0cfb1cf (schematic with the parasitic bipolars). The blocks add up to the whole macro's supply current in the same run. The clock driver drew 5.96 uA at ff_hot before its resting PMOS were made hvt and its detector PMOS longer (review case R3.2). pulse_skip's figure leaves out its cells' junctions and wiring and reads low.
 
 | Block | tt (uA) | ff_hot (uA) |
 |---|---:|---:|
@@ -164,7 +166,7 @@ No-load supply current of each block over whole ripple periods, from `make idle-
 
 ### Supply current while disabled
 
-While EN is low every flop and latch of pulse_skip is held in reset, and the kit's integrated clock gate (sky130_fd_sc_hd__dlclkp_1) behind the CLK input buffer stops their clock. Its latch takes EN only while CLK is low, so every gated pulse is a whole high time of CLK. The disabled bench (`benches/disabled.sp`, read by no row) holds EN low, runs CLK for 5 us and then stops it low, and prints the mean supply current over whole clock periods from 1 to 5 us and from 6 to 8 us. The figures come from `signoff sim signoff/agrafe_pump.toml disabled --corner C` on commit 8fb425c (schematic).
+While EN is low every flop and latch of pulse_skip is held in reset, and the kit's integrated clock gate (sky130_fd_sc_hd__dlclkp_1) behind the CLK input buffer stops their clock. Its latch takes EN only while CLK is low, so every gated pulse is a whole high time of CLK. The disabled bench (`benches/disabled.sp`, read by no row) holds EN low, runs CLK for 5 us and then stops it low, and prints the mean supply current over whole clock periods from 1 to 5 us and from 6 to 8 us. The figures come from `signoff sim signoff/agrafe_pump.toml disabled --corner C` on commit 8fb425c (schematic). With CLK running, these figures leave out the junctions and wiring of the CLK input buffer and the clock gate, and read low.
 
 | Corner | CLK running (uA) | CLK stopped (uA) |
 |---|---:|---:|
@@ -211,7 +213,7 @@ CLEAR holds BELOW low, and an evaluation in which both VOUT ratio_div and VREF a
 | INPUT_RATIO, SWITCHING_ENERGY | supply charge for each delivered charge, and the rest of a pump cycle's energy | the same deck, core and clock driver supplies, straight line against the delivered charge; the clock driver's static current is taken out |
 | TRIP_OFFSET | FB against VREF at the trip point | `benches/model/trip.sp`, the tap ramped 30 mV up and down through the divider, CLKC through the cells that make it in pulse_skip |
 | DIVIDER_RATIO, DIVIDER_RESISTANCE | tap ratio and total resistance | `benches/divider.sp` at 4.2 V |
-| QUIESCENT_CURRENT | clock driver, comparator and pulse_skip while the loop skips | `benches/model/quiescent.sp`, the three blocks wired as in the top level with the tap 20 mV above VREF |
+| QUIESCENT_CURRENT | clock driver, comparator and pulse_skip while the loop skips | `benches/model/quiescent.sp`, the three blocks wired as in the top level with the tap 20 mV above VREF. pulse_skip's part of it is simulated without its cells' junctions or wiring, so the model's supply current reads low and its efficiency high |
 | INPUT_THRESHOLD | input pair threshold for the unresolved evaluation | estimated, 0.45 V, not fitted |
 | VDD, VREF, ILOAD, COUT, FREQUENCY | conditions | corner, 1.2 V, sweep, 40 pF, 10 MHz |
 

@@ -68,7 +68,7 @@ Every row of the specification and of the project at every corner, from the CI r
 | Worst setup slack of the routed logic at the slow and fast corners, 5% derate | >= 0 ns | 28.34 | | | 28.3 ns | configured |
 | Worst hold slack of the routed logic at the slow and fast corners, 5% derate | >= 0 ns | 0.17 | | | 0.17 ns | configured |
 | Routing violations of the logic | <= 0 | 0 | | | 0 | configured |
-| Power conversion efficiency at 5 uA, typical (stretch) | >= 50 % | 53.48 | | | 3.48 % | schematic |
+| Power conversion efficiency at 5 uA, typical (stretch) | >= 50 % | 53.48 | | | not met | schematic |
 | Mean output in each steady window of a supply step up by 0.36 V and back, at 5 uA | 3.8 to 4.2 V | | 3.978 to 4.018 | | 0.178 V | schematic |
 | Output when READY rises after enable and after each re-enable | >= 3.8 V | 4.012 to 4.039 | | | 0.212 V | schematic |
 | Level of a phase that must have finished falling when the next edge starts | <= 10 % | 0.3751 | 0.3274 | 2.578 | 7.42 % | schematic |
@@ -80,6 +80,7 @@ Every row of the specification and of the project at every corner, from the CI r
 | READY rises after enable with VREF at 0 V, 5 uA | <= 0 | 0 | 0 | 0 | 0 | schematic |
 | Behavioural model with parameters from the block benches, mean output at 5 uA | 3.8 to 4.2 V | 3.989 | 3.978 | 4.009 | 0.178 V | schematic |
 
+With the junctions and wiring of pulse_skip's cells, the typical efficiency at 5 uA is below 50 %, so the stretch is not met.
 
 Mean VOUT is given as the 3-sigma span about the mean of the nominal run and the 10 mismatch samples, which the row holds to the limit. Ripple, efficiency and supply current are nominal. The figures of the behavioural model come from the model bench of the same run, which fits its parameters to its own block simulations at each corner.
 
@@ -92,13 +93,13 @@ Mean VOUT is given as the 3-sigma span about the mean of the nominal run and the
 | pgate_boost | 209 | 23 | PMOS gate below the stage output, at least 1.4 V | 1.64 V | 1.46 V | 1.82 V |
 | well_boost | 518 | 52 | well rail minus the highest PMOS drain in its well, at least -0.3 V | -0.132 V | -0.137 V | -0.127 V |
 
-These come from the four analog sign-offs of the CI run of commit d75981a, with DRC in the kit's KLayout deck and Magic's full rules and LVS against the schematics. The clock driver, comparator, divider and logic are simulated from their SPICE netlists with estimated wire loads.
+These come from the four analog sign-offs of the CI run of commit d75981a, with DRC in the kit's KLayout deck and Magic's full rules and LVS against the schematics. The clock driver, comparator and divider are simulated from their SPICE netlists with estimated wire loads, and pulse_skip from the kit's cell netlists, which carry no junction areas and no wiring. Its supply current therefore reads low, and so does every supply-current and efficiency figure here.
 
 ![pump_stage](layout_pump_stage.png)
 
 ## Supply current by block
 
-No-load supply current over whole ripple periods, from `make idle-share` on commit 0cfb1cf, before the pump cells were drawn (schematic with the parasitic bipolars).
+No-load supply current over whole ripple periods, from `make idle-share` on commit 0cfb1cf, before the pump cells were drawn (schematic with the parasitic bipolars). pulse_skip's figure leaves out its cells' junctions and wiring and reads low.
 
 | Block | tt (uA) | ff_hot (uA) |
 |---|---:|---:|
@@ -129,7 +130,7 @@ While EN is low the clock of every flop and latch of pulse_skip is gated off. Fr
 | tt | 0.233 | 0.002 |
 | ff_hot | 1.052 | 0.554 |
 
-With the output just regulated at 4 V, the sequence bench read 0.51 uA over the 2 us disable and 0.37 uA over the 10 us disable at tt, CLK running (CI run of commit 6fd632a).
+With the output just regulated at 4 V, the sequence bench read 0.51 uA over the 2 us disable and 0.37 uA over the 10 us disable at tt, CLK running (CI run of commit 6fd632a). With CLK running, these figures leave out the junctions and wiring of the CLK input buffer and the clock gate, and read low.
 
 ## Reversion
 
